@@ -1,0 +1,17 @@
+Ebemix conversion gain and supply power
+.include cells/ebemix.sp
+.include benches/stimulus.sp
+VDD VDD 0 {vdd}
+.option method=gear reltol=1e-4
+.save v(IFP) v(IFN) v(RFP) v(RFN) v(VDD) i(VDD)
+
+.control
+set num_threads=1
+tran 1p 120n 0 2p
+let supply_power = -v(VDD) * i(VDD)
+meas tran power avg supply_power from=80n to=120n
+let power_mw = power * 1e3
+echo "power_mw = $&power_mw"
+wrdata conv.dat v(IFP) v(IFN) v(RFP) v(RFN)
+.endc
+.end

@@ -1,0 +1,14 @@
+Ebemix LO feedthrough, RF source at zero amplitude
+.include cells/ebemix.sp
+.include benches/stimulus.sp
+.param rf_emf=0
+VDD VDD 0 {vdd}
+.option method=gear reltol=1e-4
+.save v(IFP) v(IFN)
+
+.control
+set num_threads=1
+tran 1p 100n 0 2p
+wrdata loft.dat v(IFP) v(IFN)
+.endc
+.end

@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Figures from the waveforms that the Ebemix benches write with wrdata.
+
+Every tone in the benches is a harmonic of 100 MHz, so a window of whole 10 ns
+periods gives exact DFT bins with a rectangular window. Each subcommand reads one
+file and prints `name = value` lines; anything it cannot read or measure is an error
+with a non-zero exit, never a default figure.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+IF_HZ = 100e6
+RF_HZ = 900e6
+WINDOW_PERIOD_S = 10e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, columns):
+    """Read a wrdata file: pairs of (time, value) columns, one pair a signal."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    if data.shape[0] < 16 or data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path}: expected {2 * columns} columns and a waveform, "
+                           f"got {data.shape[1]} columns and {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not a number")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def uniform(time, values, start, stop, step):
+    """Resample onto a uniform grid over [start, stop)."""
+    if start < time[0] - step or stop > time[-1] + step:
+        raise MeasureError(f"window {start:.3e}..{stop:.3e} s lies outside the run "
+                           f"{time[0]:.3e}..{time[-1]:.3e} s")
+    grid = start + step * np.arange(int(round((stop - start) / step)))
+    return grid, [np.interp(grid, time, value) for value in values]
+
+
+def tone(grid, signal, frequency):
+    """Complex amplitude of one tone over a window of whole periods."""
+    span = grid[-1] - grid[0] + (grid[1] - grid[0])
+    periods = span * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"window of {span:.4e} s is not whole periods of {frequency:.4e} Hz")
+    return 2.0 * np.mean(signal * np.exp(-2j * math.pi * frequency * grid))
+
+
+def last_window(time, length):
+    """Start of a window of the given length that ends on the last whole 10 ns step."""
+    stop = math.floor(time[-1] / WINDOW_PERIOD_S + 1e-6) * WINDOW_PERIOD_S
+    return stop - length, stop
+
+
+def conversion_gain(path, window=40e-9, step=1e-12):
+    time, (ifp, ifn, rfp, rfn) = load(path, 4)
+    start, stop = last_window(time, window)
+    grid, (ifp, ifn, rfp, rfn) = uniform(time, [ifp, ifn, rfp, rfn], start, stop, step)
+    if_amplitude = abs(tone(grid, ifp - ifn, IF_HZ))
+    rf_amplitude = abs(tone(grid, rfp - rfn, RF_HZ))
+    if rf_amplitude <= 0 or if_amplitude <= 0:
+        raise MeasureError("no RF or no IF tone in the window")
+    return {"cg_db": 20 * math.log10(if_amplitude / rf_amplitude),
+            "if_mv": 1e3 * if_amplitude, "rf_mv": 1e3 * rf_amplitude}
+
+
+def lo_feedthrough(path, window=20e-9, step=1e-12):
+    time, (ifp, ifn) = load(path, 2)
+    start, stop = last_window(time, window)
+    grid, (ifp, ifn) = uniform(time, [ifp, ifn], start, stop, step)
+    difference = ifp - ifn
+    return {"lo_ft_mv": 1e3 * float(np.max(np.abs(difference - np.mean(difference))))}
+
+
+def sidebands(path, modulation_hz=10e6, window=100e-9, step=1e-12):
+    """IF over its larger supply sideband, split into AM and PM parts.
+
+    With u+ and u- the upper and lower sidebands over the carrier, the AM index is
+    |u+ + conj(u-)| and the PM index |u+ - conj(u-)|; each part's sideband is half
+    its index.
+    """
+    time, (ifp, ifn) = load(path, 2)
+    start, stop = last_window(time, window)
+    grid, (ifp, ifn) = uniform(time, [ifp, ifn], start, stop, step)
+    difference = ifp - ifn
+    carrier = tone(grid, difference, IF_HZ)
+    if abs(carrier) == 0:
+        raise MeasureError("no IF carrier in the window")
+    upper = tone(grid, difference, IF_HZ + modulation_hz) / carrier
+    lower = tone(grid, difference, IF_HZ - modulation_hz) / carrier
+    am_index = abs(upper + np.conj(lower))
+    pm_index = abs(upper - np.conj(lower))
+    tiny = 1e-12
+    return {"sideband_rej_db": -20 * math.log10(max(abs(upper), abs(lower), tiny)),
+            "am_rej_db": -20 * math.log10(max(am_index / 2, tiny)),
+            "pm_rej_db": -20 * math.log10(max(pm_index / 2, tiny))}
+
+
+def settle_time(starts, values, final, inside, t90):
+    """Time from t90 until every later window is inside the band; 0 if always."""
+    outside = [start for start, value in zip(starts, values) if not inside(value, final)]
+    if not outside:
+        return 0.0
+    return max(0.0, outside[-1] + WINDOW_PERIOD_S - t90)
+
+
+def startup(path, reference=None, step=1e-12):
+    """Windowed VB and IF amplitude after a VDD ramp.
+
+    The file holds VDD, VB, IFP and IFN. The final value of each is its last 10 ns
+    window. A reference file, from a run started in steady state, gives the VB and
+    IF amplitude that the ramped run must reach.
+    """
+    time, (vdd, vb, ifp, ifn) = load(path, 4)
+    vdd_final = vdd[-1]
+    above = np.nonzero(vdd >= 0.9 * vdd_final)[0]
+    if vdd_final <= 0 or len(above) == 0:
+        raise MeasureError("VDD never reaches 90 % of its final value")
+    t90 = float(time[above[0]])
+    count = int(math.floor(time[-1] / WINDOW_PERIOD_S + 1e-6))
+    starts, vb_means, if_amplitudes = [], [], []
+    for index in range(count):
+        start = index * WINDOW_PERIOD_S
+        grid, (vb_window, ifp_window, ifn_window) = uniform(
+            time, [vb, ifp, ifn], start, start + WINDOW_PERIOD_S, step)
+        starts.append(start)
+        vb_means.append(float(np.mean(vb_window)))
+        if_amplitudes.append(abs(tone(grid, ifp_window - ifn_window, IF_HZ)))
+    if count < 3 or vb_means[-1] <= 0 or if_amplitudes[-1] <= 0:
+        raise MeasureError("start-up run too short or VB or IF absent at its end")
+    vb_final, if_final = vb_means[-1], if_amplitudes[-1]
+    after = [v for s, v in zip(starts, vb_means) if s >= t90]
+    grid, (vb_last,) = uniform(time, [vb], starts[-1], starts[-1] + WINDOW_PERIOD_S, step)
+    figures = {
+        "vb_settle_ns": 1e9 * settle_time(
+            starts, vb_means, vb_final, lambda v, f: abs(v - f) <= 0.01 * f, t90),
+        "vb_overshoot_pct": max(0.0, 100 * (max(after) - vb_final) / vb_final),
+        "if_settle_ns": 1e9 * settle_time(
+            starts, if_amplitudes, if_final,
+            lambda a, f: a > 0 and abs(20 * math.log10(a / f)) <= 1.0, t90),
+        "vb_final_v": vb_final,
+        "vb_ripple_mv": 1e3 * float(np.max(vb_last) - np.min(vb_last)),
+    }
+    if reference is not None:
+        ref_time, (ref_vb, ref_ifp, ref_ifn) = load(reference, 3)
+        start, stop = last_window(ref_time, WINDOW_PERIOD_S)
+        grid, (ref_vb, ref_ifp, ref_ifn) = uniform(
+            ref_time, [ref_vb, ref_ifp, ref_ifn], start, stop, step)
+        ref_vb_mean = float(np.mean(ref_vb))
+        ref_if = abs(tone(grid, ref_ifp - ref_ifn, IF_HZ))
+        if ref_vb_mean <= 0 or ref_if <= 0:
+            raise MeasureError("reference run has no VB or no IF")
+        figures["vb_final_err_pct"] = 100 * abs(vb_final - ref_vb_mean) / ref_vb_mean
+        figures["if_final_err_db"] = abs(20 * math.log10(if_final / ref_if))
+    return figures
+
+
+COMMANDS = {
+    "conv": conversion_gain,
+    "loft": lo_feedthrough,
+    "ripple": sidebands,
+    "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) < 3 or argv[1] not in COMMANDS:
+        print(f"usage: measure.py {{{'|'.join(COMMANDS)}}} FILE [REFERENCE]", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    paths = [os.path.join(folder, name) for name in argv[2:]]
+    try:
+        figures = COMMANDS[argv[1]](*paths)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

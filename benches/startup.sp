@@ -1,0 +1,21 @@
+Ebemix start-up, VDD and IREF ramped in 100 ns with LO and RF running
+.include cells/ebemix.sp
+.include benches/stimulus.sp
+.param vdd_start={vdd}
+VDD VDD 0 PWL(0 {vdd_start} {ramp} {vdd})
+.option method=gear reltol=1e-4
+.save v(VDD) v(XDUT.VB) v(IFP) v(IFN)
+
+.control
+set num_threads=1
+* steady-state reference from the operating point
+tran 2p 200n 0 4p
+wrdata startup_reference.dat v(XDUT.VB) v(IFP) v(IFN)
+* the ramped run
+alterparam vdd_start=0
+alterparam iref_start=0
+reset
+tran 2p 1500n 0 4p
+wrdata startup.dat v(VDD) v(XDUT.VB) v(IFP) v(IFN)
+.endc
+.end

@@ -1,0 +1,24 @@
+* Ebemix bench stimulus around the top level, VDD is the bench's own
+
+* RF 900 MHz from two 50 ohm halves, EMF per half 4.472 mV for -40 dBm available
+.param rf_emf=4.472m
+VRFP RFPS 0 SIN(0 {rf_emf} 900meg)
+VRFN RFNS 0 SIN(0 {-rf_emf} 900meg)
+RRFP RFPS RFP 50
+RRFN RFNS RFN 50
+
+* LO 800 MHz from two 50 ohm halves, EMF per half 0.4472 V for 0 dBm available
+VLOP LOPS 0 SIN(0 0.4472 800meg)
+VLON LONS 0 SIN(0 -0.4472 800meg)
+RLOP LOPS LOP 50
+RLON LONS LON 50
+
+* bias current (ramped with VDD in start-up), nominal trim code 100, sampling capacitor
+.param iref_start=50u ramp=100n
+IREF VDD IREF PWL(0 {iref_start} {ramp} 50u)
+VTRIM2 TRIM2 VDD 0
+VTRIM1 TRIM1 0 0
+VTRIM0 TRIM0 0 0
+CLOAD IFP IFN 1p
+
+XDUT VDD 0 RFP RFN LOP LON IFP IFN IREF TRIM2 TRIM1 TRIM0 ebemix

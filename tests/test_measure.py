@@ -1,0 +1,189 @@
+"""Known-answer tests of the bench measurements in benches/measure.py."""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+STEP = 2e-12
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+
+
+def write(path, time, *signals):
+    columns = []
+    for signal in signals:
+        columns += [time, signal]
+    np.savetxt(path, np.column_stack(columns))
+    return str(path)
+
+
+def grid(stop):
+    return np.arange(0, stop + STEP / 2, STEP)
+
+
+def mixer_output(time, gain_db, phase=0.3):
+    rf = 4e-3 * np.sin(2 * math.pi * 900e6 * time)
+    amplitude = 2 * 4e-3 * 10 ** (gain_db / 20)
+    vif = amplitude * np.sin(2 * math.pi * 100e6 * time + phase)
+    lo = 0.02 * np.sin(2 * math.pi * 1.6e9 * time)
+    return 0.5 + vif / 2 + lo, 0.5 - vif / 2 + lo, rf, -rf
+
+
+@pytest.mark.parametrize("gain_db", [7.5, -6.0])
+def test_conversion_gain_known_answer(tmp_path, gain_db):
+    time = grid(120e-9)
+    path = write(tmp_path / "conv.dat", time, *mixer_output(time, gain_db))
+    assert measure.conversion_gain(path)["cg_db"] == pytest.approx(gain_db, abs=0.02)
+
+
+def test_conversion_gain_ignores_other_tones(tmp_path):
+    # an image-like tone at 700 MHz on the RF pins must not count as RF
+    time = grid(120e-9)
+    ifp, ifn, rfp, rfn = mixer_output(time, 6.0)
+    extra = 8e-3 * np.sin(2 * math.pi * 700e6 * time)
+    path = write(tmp_path / "conv.dat", time, ifp, ifn, rfp + extra, rfn - extra)
+    assert measure.conversion_gain(path)["cg_db"] == pytest.approx(6.0, abs=0.02)
+
+
+def test_conversion_gain_swapped_if_sign_keeps_magnitude(tmp_path):
+    time = grid(120e-9)
+    ifp, ifn, rfp, rfn = mixer_output(time, 6.0)
+    path = write(tmp_path / "conv.dat", time, ifn, ifp, rfp, rfn)
+    assert measure.conversion_gain(path)["cg_db"] == pytest.approx(6.0, abs=0.02)
+
+
+def test_lo_feedthrough_peak_of_difference(tmp_path):
+    # 6 mV peak at 1.6 GHz plus a DC offset, which the measurement removes
+    time = grid(100e-9)
+    difference = 0.004 + 0.006 * np.sin(2 * math.pi * 1.6e9 * time + 0.2)
+    common = 0.3 * np.sin(2 * math.pi * 800e6 * time)
+    path = write(tmp_path / "loft.dat", time, 0.5 + common + difference / 2,
+                 0.5 + common - difference / 2)
+    assert measure.lo_feedthrough(path)["lo_ft_mv"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_lo_feedthrough_sees_only_the_last_window(tmp_path):
+    # a 50 mV transient before the window must not set the figure
+    time = grid(100e-9)
+    difference = 0.002 * np.sin(2 * math.pi * 1.6e9 * time) + 0.05 * (time < 50e-9)
+    path = write(tmp_path / "loft.dat", time, 0.5 + difference / 2, 0.5 - difference / 2)
+    assert measure.lo_feedthrough(path)["lo_ft_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def modulated(time, am_index, pm_index, am_phase=0.4, pm_phase=-1.1):
+    envelope = 1 + am_index * np.cos(2 * math.pi * 10e6 * time + am_phase)
+    phase = pm_index * np.cos(2 * math.pi * 10e6 * time + pm_phase)
+    vif = 0.02 * envelope * np.cos(2 * math.pi * 100e6 * time + 0.7 + phase)
+    return 0.5 + vif / 2, 0.5 - vif / 2
+
+
+@pytest.mark.parametrize("am_index,pm_index", [(0.02, 0.002), (0.002, 0.02)])
+def test_sidebands_split_into_am_and_pm(tmp_path, am_index, pm_index):
+    time = grid(180e-9)
+    path = write(tmp_path / "ripple.dat", time, *modulated(time, am_index, pm_index))
+    figures = measure.sidebands(path)
+    assert figures["am_rej_db"] == pytest.approx(-20 * math.log10(am_index / 2), abs=0.1)
+    assert figures["pm_rej_db"] == pytest.approx(-20 * math.log10(pm_index / 2), abs=0.1)
+    # the larger sideband sets the row's figure: about the larger part alone
+    larger = max(am_index, pm_index) / 2
+    assert figures["sideband_rej_db"] == pytest.approx(-20 * math.log10(larger), abs=1.0)
+
+
+def test_sidebands_pick_the_larger_of_two_unequal_sidebands(tmp_path):
+    # upper sideband at -30 dBc and lower at -46 dBc, then the other way round
+    time = grid(180e-9)
+    carrier = np.cos(2 * math.pi * 100e6 * time)
+    strong = 10 ** (-30 / 20) * np.cos(2 * math.pi * 110e6 * time)
+    weak = 10 ** (-46 / 20) * np.cos(2 * math.pi * 90e6 * time)
+    for signal in (carrier + strong + weak,
+                   carrier + 10 ** (-30 / 20) * np.cos(2 * math.pi * 90e6 * time)
+                   + 10 ** (-46 / 20) * np.cos(2 * math.pi * 110e6 * time)):
+        path = write(tmp_path / "ripple.dat", time, 0.01 * signal, 0 * signal)
+        assert measure.sidebands(path)["sideband_rej_db"] == pytest.approx(30.0, abs=0.05)
+
+
+def startup_waves(time, vb_final=0.45, overshoot=0.0, vb_settled_at=300e-9,
+                  if_settled_at=400e-9, if_final=0.02):
+    vdd = np.minimum(time / 100e-9, 1.0) * 1.2
+    vb = np.where(time < vb_settled_at, vb_final * (1 + overshoot), vb_final)
+    vb = vb + 0.01 * np.sin(2 * math.pi * 1.6e9 * time)
+    amplitude = np.where(time < if_settled_at, 0.5 * if_final, if_final)
+    vif = amplitude * np.sin(2 * math.pi * 100e6 * time)
+    return vdd, vb, 0.5 + vif / 2, 0.5 - vif / 2
+
+
+def test_startup_settle_times_and_overshoot(tmp_path):
+    time = grid(1000e-9)
+    path = write(tmp_path / "startup.dat", time,
+                 *startup_waves(time, overshoot=0.05, vb_settled_at=300e-9,
+                                if_settled_at=500e-9))
+    figures = measure.startup(path)
+    # VDD passes 90 % at 90 ns; the last bad windows start at 290 and 490 ns
+    assert figures["vb_settle_ns"] == pytest.approx(210, abs=0.5)
+    assert figures["if_settle_ns"] == pytest.approx(410, abs=0.5)
+    assert figures["vb_overshoot_pct"] == pytest.approx(5.0, abs=0.05)
+    assert figures["vb_ripple_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_startup_undershoot_is_no_overshoot(tmp_path):
+    time = grid(600e-9)
+    path = write(tmp_path / "startup.dat", time, *startup_waves(time, overshoot=-0.05))
+    assert measure.startup(path)["vb_overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_startup_against_a_steady_state_reference(tmp_path):
+    # a start-up that ends 100 mV low settles cleanly but misses the reference
+    time = grid(600e-9)
+    path = write(tmp_path / "startup.dat", time, *startup_waves(time, vb_final=0.35))
+    ref_time = grid(100e-9)
+    _, vb, ifp, ifn = startup_waves(ref_time, vb_settled_at=0, if_settled_at=0, if_final=0.04)
+    reference = write(tmp_path / "reference.dat", ref_time, vb, ifp, ifn)
+    figures = measure.startup(path, reference)
+    assert figures["vb_final_err_pct"] == pytest.approx(100 * 0.1 / 0.45, abs=0.1)
+    assert figures["if_final_err_db"] == pytest.approx(6.02, abs=0.05)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_gain(str(tmp_path / "absent.dat"))
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "conv.dat"
+    path.write_text("0 0.1 0 0.2\n1e-12 nan 1e-12 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_gain(str(path))
+
+
+def test_wrong_column_count_fails(tmp_path):
+    time = grid(120e-9)
+    path = write(tmp_path / "conv.dat", time, time, time)
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_gain(path)
+
+
+def test_run_too_short_for_window_fails(tmp_path):
+    time = grid(30e-9)
+    path = write(tmp_path / "conv.dat", time, *mixer_output(time, 6.0))
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_gain(path)
+
+
+def test_command_line_exit_codes(tmp_path):
+    time = grid(100e-9)
+    good = write(tmp_path / "loft.dat", time, 0.5 + 0 * time, 0.5 + 0.001 * np.sin(time * 1e10))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    run = subprocess.run([sys.executable, SCRIPT, "loft", "loft.dat"], env=env,
+                         capture_output=True, text=True)
+    assert run.returncode == 0 and run.stdout.startswith("lo_ft_mv = ")
+    run = subprocess.run([sys.executable, SCRIPT, "loft", "absent.dat"], env=env,
+                         capture_output=True, text=True)
+    assert run.returncode == 1 and run.stdout == ""
+    run = subprocess.run([sys.executable, SCRIPT, "nonsense", good], env=env,
+                         capture_output=True, text=True)
+    assert run.returncode == 2
