@@ -9,8 +9,8 @@ VDD VDD 0 {vdd}
 set num_threads=1
 tran 1p 120n 0 2p
 let supply_power = -v(VDD) * i(VDD)
-meas tran power avg supply_power from=80n to=120n
-let power_mw = power * 1e3
+meas tran power_w avg supply_power from=80n to=120n
+let power_mw = power_w * 1e3
 echo "power_mw = $&power_mw"
 wrdata conv.dat v(IFP) v(IFN) v(RFP) v(RFN)
 .endc

@@ -1,6 +1,5 @@
 lo_buffer testbench
-* Drive 0 dBm at 800 MHz from two 50 ohm halves in antiphase, load each output with
-* the core's 150 fF, and measure from 20 ns on, after the coupling caps have settled.
+* 0 dBm LO from two 50 ohm halves, 150 fF core load on each output
 
 .option method=gear reltol=1e-4
 
@@ -36,7 +35,8 @@ while run < 2
   let low = vdd_now * 0.2
   let high = vdd_now * 0.8
 
-  * edges and delays near the end of the run; source zero crossings sit at n*1.25 ns
+  * edges and delays in the last periods
+  * The source crosses zero differentially at every multiple of 1.25 ns.
   meas tran a_rise when v(loa)=$&half rise=1 td=37.3n
   meas tran a_fall when v(loa)=$&half fall=1 td=37.925n
   meas tran b_fall when v(lob)=$&half fall=1 td=37.3n
@@ -109,7 +109,8 @@ while run < 2
   let run = run + 1
 end
 
-let delay_vdd_ps = delay_mean[1] - delay_mean[0]
+* the delay falls as VDD rises, so print the size of the change
+let delay_vdd_ps = abs(delay_mean[1] - delay_mean[0])
 echo "delay_vdd_ps = $&delay_vdd_ps"
 .endc
 .end

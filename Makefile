@@ -1,0 +1,34 @@
+# Ebemix make targets
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+BENCHES_TT := conv loft ripple startup vbloop noise
+
+.PHONY: all tt test signoff unit lock crossings clean
+
+all: tt
+
+# the mixer at the typical corner, one bench at a time
+tt:
+	@for bench in $(BENCHES_TT); do \
+	  signoff sim signoff/ebemix.toml $$bench --corner tt || exit 1; \
+	done
+
+# CI: sign-off on every configuration, then the unit tests, whose summary ends the log
+test: signoff unit
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build spec
