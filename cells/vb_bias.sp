@@ -100,11 +100,11 @@ XMF VSS FG VB VB sg13_lv_pmos w=6000u l=0.26u ng=1200
 * weak inversion at 1.5 mA, keeps the gate above VSS
 
 * reservoir
-XCR1 VB VSS cap_cmim w=95u l=95u
-XCR2 VB VSS cap_cmim w=95u l=95u
-XCR3 VB VSS cap_cmim w=95u l=95u
-XCR4 VB VSS cap_cmim w=95u l=95u
-* 4 x 13.5 pF, 54 pF in all
+XCR1 VB VSS cap_cmim w=100u l=100u
+XCR2 VB VSS cap_cmim w=100u l=100u
+XCR3 VB VSS cap_cmim w=100u l=100u
+XCR4 VB VSS cap_cmim w=100u l=100u
+* 4 x 15 pF, 54 pF in all at cap_wcs
 
 * IF buffer bias
 XMNB PBIAS IREF VSS VSS sg13_lv_nmos w=16u l=4u ng=32

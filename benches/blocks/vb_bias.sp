@@ -75,7 +75,6 @@ let ripple = (vbmax - vbmin)*1e3
 let fgmin = vecmin(v(xvb.xloop.fg) + 10*late)
 echo "vb_ripple_mv = $&ripple"
 echo "follower_gate_running_min_v = $&fgmin"
-wrdata startup_vb.txt v(vb) v(xvb.xloop.fg)
 linearize v(vbi) v(fgi) v(pwi)
 let nw = length(v(vbi)) - 1
 let k = vector(nw)
