@@ -14,6 +14,7 @@ import numpy as np
 
 IF_HZ = 100e6
 RF_HZ = 900e6
+LO_HZ = 800e6
 WINDOW_PERIOD_S = 10e-9
 
 
@@ -167,11 +168,50 @@ def startup(path, reference=None, step=1e-12):
     return figures
 
 
+def read_value(path):
+    """One number alone in a text file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    words = open(path).read().split()
+    try:
+        value = float(words[0]) if len(words) == 1 else math.nan
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: expected one number")
+    return value
+
+
+def switching(gates_path, transfer_path, bias_path, step=1e-12):
+    """Switching term: the LO fundamental of the differential gm(t) over 2 gm0.
+
+    gm(t) is the quad's DC transconductance along the running gate waveforms of M1
+    and M3 (both driven from RFP into opposite IF nodes), gm0 its value at VB. An
+    ideal square wave between gm0 and 0 gives 2/pi.
+    """
+    time, (gate_1, gate_3) = load(gates_path, 2)
+    gate_sweep, (drain,) = load(transfer_path, 1)
+    vb = read_value(bias_path)
+    transconductance = np.gradient(drain, gate_sweep)
+    gm0 = float(np.interp(vb, gate_sweep, transconductance))
+    if gm0 <= 0:
+        raise MeasureError("no transconductance at VB")
+    start, stop = last_window(time, WINDOW_PERIOD_S)
+    grid, (gate_1, gate_3) = uniform(time, [gate_1, gate_3], start, stop, step)
+    differential = (np.interp(gate_1, gate_sweep, transconductance)
+                    - np.interp(gate_3, gate_sweep, transconductance))
+    factor = abs(tone(grid, differential, LO_HZ)) / (2 * gm0)
+    if factor <= 0:
+        raise MeasureError("the gates do not switch")
+    return {"switching_db": 20 * math.log10(factor), "gm0_ms": 1e3 * gm0}
+
+
 COMMANDS = {
     "conv": conversion_gain,
     "loft": lo_feedthrough,
     "ripple": sidebands,
     "startup": startup,
+    "switching": switching,
 }
 
 

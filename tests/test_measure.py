@@ -187,3 +187,51 @@ def test_command_line_exit_codes(tmp_path):
     run = subprocess.run([sys.executable, SCRIPT, "nonsense", good], env=env,
                          capture_output=True, text=True)
     assert run.returncode == 2
+
+
+def quad_transfer(tmp_path):
+    # square law above 0.3 V: gm = 2 * 0.01 * (v - 0.3), 3 mS at VB = 0.45 V
+    sweep = np.arange(0, 0.8 + 1e-9, 2e-3)
+    drain = 0.01 * np.maximum(sweep - 0.3, 0) ** 2
+    path = write(tmp_path / "transfer.dat", sweep, drain)
+    (tmp_path / "vb.txt").write_text("0.45\n")
+    return path, str(tmp_path / "vb.txt")
+
+
+def square_gates(time, duty=0.5):
+    phase = (time * 800e6) % 1.0
+    gate_1 = np.where(phase < duty, 0.45, 0.0)
+    gate_3 = np.where((phase + 0.5) % 1.0 < duty, 0.45, 0.0)
+    return gate_1, gate_3
+
+
+def test_switching_ideal_square_is_two_over_pi(tmp_path):
+    transfer, bias = quad_transfer(tmp_path)
+    time = np.arange(0, 60e-9, 0.25e-12)
+    gates = write(tmp_path / "gates.dat", time, *square_gates(time))
+    figures = measure.switching(gates, transfer, bias)
+    assert figures["switching_db"] == pytest.approx(20 * math.log10(2 / math.pi), abs=0.05)
+    assert figures["gm0_ms"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_switching_short_duty_loses_gain_either_gate_order(tmp_path):
+    # 25 % duty on each gate: fundamental sin(pi/4) of the 50 % square's
+    transfer, bias = quad_transfer(tmp_path)
+    time = np.arange(0, 60e-9, 0.25e-12)
+    gate_1, gate_3 = square_gates(time, duty=0.25)
+    expected = 20 * math.log10(2 / math.pi * math.sin(math.pi / 4))
+    for first, second in ((gate_1, gate_3), (gate_3, gate_1)):
+        gates = write(tmp_path / "gates.dat", time, first, second)
+        assert measure.switching(gates, transfer, bias)["switching_db"] == pytest.approx(
+            expected, abs=0.05)
+
+
+def test_switching_needs_its_bias_file(tmp_path):
+    transfer, _ = quad_transfer(tmp_path)
+    time = np.arange(0, 60e-9, 0.25e-12)
+    gates = write(tmp_path / "gates.dat", time, *square_gates(time))
+    (tmp_path / "vb.txt").write_text("0.45 0.46\n")
+    with pytest.raises(measure.MeasureError):
+        measure.switching(gates, transfer, str(tmp_path / "vb.txt"))
+    with pytest.raises(measure.MeasureError):
+        measure.switching(gates, transfer, str(tmp_path / "absent.txt"))
