@@ -3,13 +3,14 @@ Ebemix conversion gain and supply power
 .include benches/stimulus.sp
 VDD VDD 0 {vdd}
 .option method=gear reltol=1e-4
+* VB settles from its operating point, where no gate is switching, within about 200 ns
 .save v(IFP) v(IFN) v(RFP) v(RFN) v(VDD) i(VDD)
 
 .control
 set num_threads=1
-tran 1p 120n 0 2p
+tran 1p 240n 0 2p
 let supply_power = -v(VDD) * i(VDD)
-meas tran power_w avg supply_power from=80n to=120n
+meas tran power_w avg supply_power from=200n to=240n
 let power_mw = power_w * 1e3
 echo "power_mw = $&power_mw"
 wrdata conv.dat v(IFP) v(IFN) v(RFP) v(RFN)

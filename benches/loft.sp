@@ -8,7 +8,7 @@ VDD VDD 0 {vdd}
 
 .control
 set num_threads=1
-tran 1p 100n 0 2p
+tran 1p 160n 0 2p
 wrdata loft.dat v(IFP) v(IFN)
 .endc
 .end

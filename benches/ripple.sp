@@ -7,7 +7,7 @@ VDD VDD 0 SIN({vdd} 20m 10meg)
 
 .control
 set num_threads=1
-tran 1p 180n 0 2p
+tran 1p 260n 0 2p
 wrdata ripple.dat v(IFP) v(IFN)
 .endc
 .end

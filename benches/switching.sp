@@ -12,9 +12,9 @@ VQG QG 0 0
 
 .control
 set num_threads=1
-tran 1p 60n 0 2p
-meas tran if_dc avg v(XDUT.IFPC) from=40n to=60n
-meas tran vb_dc avg v(XDUT.VB) from=40n to=60n
+tran 1p 200n 0 2p
+meas tran if_dc avg v(XDUT.IFPC) from=180n to=200n
+meas tran vb_dc avg v(XDUT.VB) from=180n to=200n
 wrdata gates.dat v(XDUT.XCORE.G1) v(XDUT.XCORE.G3)
 alter VQD dc = if_dc
 echo "$&vb_dc" > vb.txt
