@@ -1,0 +1,126 @@
+Design notes
+============
+
+Each entry is a design failure met while building the first cut, with its cause and
+the fix, or the reason it is still open. Figures name the run that made them. Block
+runs are plain ngspice decks with the corner headers that signoff writes, run one at a
+time per corner. "tt run" is `signoff sim signoff/ebemix.toml BENCH --corner tt` on
+2026-12-24.
+
+Core
+----
+
+Kicked PMOS pull-up too weak
+  The first gate switch charged each transconductor gate from VB through a PMOS whose
+  gate was kicked below ground by a cmim from the LO. With an 8 um and then a 32 um
+  device the gate reached only 0.11 V and 0.20 V of the 0.45 V rail in the on half
+  (ideal LO and VB, tt). The gate node carries about 0.75 pF (0.6 pF of RF coupling
+  capacitor plus the 38 um device), and sg13_lv_pmos gives only about 6 uA/um at
+  V_SG = 0.55 V and 40 uA/um at 0.9 V. The pull-up is now an NMOS pass device from VB
+  whose gate is kicked about 0.9 V above VB, so it keeps close to 1 V of gate drive until
+  the gate node reaches VB.
+
+Kick that decays on its own
+  With the kick capacitor driven straight from the opposite LO phase and a 2 kOhm
+  restore resistor, the pass gate decayed before the gate node settled (0.34 V of
+  0.45 V), and a slower decay would have left the gate tied to VB for most of the on
+  half. The kick now comes from an edge pulse (NAND of the opposite phase and the
+  delayed own phase, four inverters of delay, a strong driver), and a 20 kOhm rppd only
+  sets K's DC level. A NOR-based pulse was tried first; its series PMOS gave an 80 ps
+  rising edge and a 450 ps pulse.
+
+Gate plateau below VB
+  The gate reaches about 0.44 V and drops to about 0.42 V when the pass device turns
+  off, 25 to 30 mV under VB (tt, ideal VB). Channel charge and overlap coupling of the
+  24 um pass device land on the gate node. The replica holds 0.35 mA at VB, so the core
+  runs at about 0.26 mA a side. A wider pass device settles faster but injects more.
+  Open: the first cut keeps the offset and takes the gain as measured.
+
+Supply sidebands from the pulse timing
+  With an ideal LO and VB, the core alone gave 33.9 dB of sideband rejection (AM part
+  34.4 dB). Splitting the core's supply showed the edge pulse generator as the cause
+  (48.8 dB with the pulse generator on a clean supply, 35.5 dB with the loads on a clean
+  supply). Its four-inverter delay moves the pass device's release by about 10 ps for
+  20 mV, and the gate holds the RF sample taken at release for the rest of the on half,
+  so the conversion gain follows the release instant. Tried: a slow release edge
+  (35.8 dB), an RC-defined pulse (45.7 dB with a 455 ps pulse but 4.9 dB of gain, and no
+  better than 34.9 dB at pulse widths that keep the gain). Open, listed in
+  signoff/pending.
+
+Slow gate fall
+  The gate takes about 170 ps to fall to 50 mV against a 100 ps budget. The opposite
+  phase's gate, rising on the same RF pin, kicks that pin through its 0.6 pF coupling
+  capacitor and the 50 ohm source half. Doubling the pull-down gave 128 ps for 0.35 dB
+  less gain, so the first cut keeps the 8 um device.
+
+LO buffer
+---------
+
+Input stage in weak inversion
+  A small input stage driving a large driver gave 185 ps of delay at tt and 290 ps at
+  ss_cold. At ss_cold the self-biased stage carries only about 1.8 uA/um because
+  VTN + abs(VTP) exceeds 1.08 V. The input stage is now wide and self-loaded, with one
+  driver after it.
+
+Delay and its supply sensitivity
+  The chain delay is 174 ps at ss_cold against a 60 ps budget, and it moves by 6.5 ps
+  for 20 mV of VDD against 2 ps. The 0 dBm sine slews at 2.25 V/ns, so lifting the input
+  0.2 V above its bias takes about 100 ps, and the trip point does not follow VDD/2
+  exactly. Tapered chains of three and four stages were worse. Open: a stronger LO, a
+  filtered supply for the buffer, or an input stage in strong inversion would be needed.
+
+Bias settling and skew
+  With 2.4 pF and 21 to 31 kOhm of input bias network, skew at sf_cold was still drifting
+  after 20 ns. The coupling capacitor is now 0.86 pF with 6.3 kOhm. A driver p/n ratio
+  unlike the input stage's gave 6 to 7.6 ps of skew; both now use 2.25.
+
+VB bias
+-------
+
+Amplifier phase margin
+  The first amplifier gave 33 to 43 degrees, because its second stage went into triode
+  with the follower gate at 0.07 V. A wide second stage in weak inversion, 25 uA and a
+  zero resistor near 1/gm5 give 87 to 99 degrees over corners.
+
+Follower gate window
+  The follower's gate sits 0.02 to 0.14 V above VSS against the 0.15 V window. At
+  VB = 0.44 V a PMOS follower at 1.5 mA needs V_SG close to VB, and each doubling of its
+  width gains only 25 to 30 mV (6000 um is used). A resistor lift of the follower's
+  source would carry the switching load current and needs a bleed several times that
+  current. Open, listed.
+
+Start-up overshoot
+  VB overshoots its windowed final value by 20 to 43 % after a 100 ns VDD ramp. While
+  the source current charges the 54 pF reservoir, the follower gate runs up to about
+  0.27 V and the Miller capacitor turns the second stage on. Tried: an RC soft start of
+  the reference, a slow start of the second-stage load, a released NMOS hold on the
+  follower gate, and a faster first stage with a clamp. Open, listed.
+
+Reservoir short at the wcs corner
+  Four 95 um cmim plates gave 48.8 pF at cap_wcs. They are now 100 um.
+
+IF buffer
+---------
+
+Output pole
+  A 40 um follower gave a 386 MHz output pole at tt. The follower is now 120 um at
+  0.13 um length, 478 MHz at ss_hot.
+
+Benches
+-------
+
+Vectors lost between analyses
+  In ngspice's control language every analysis starts a new plot, and a vector made in
+  an earlier one is not found later. The noise, vbloop and gain-term decks carry values
+  between analyses in shell variables (`set name = "$&vector"`).
+
+Switched load counted twice
+  The first vbloop deck loaded VB with both a DC sink of the average switching current
+  and a resistor VB/I, so VB lost its follower current in the frozen states. A switched
+  capacitor is that resistor alone.
+
+VB not settled in the conversion window
+  Started from its operating point, where no gate switches, VB droops by about 30 mV
+  when the LO load appears and the loop restores it over about 200 ns. The first conv
+  deck read 7.15 dB in a window ending at 120 ns against 7.38 dB at 240 ns (tt run of a
+  400 ns conv deck). The conv, ripple and switching decks now run 240, 260 and 200 ns.
