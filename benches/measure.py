@@ -182,14 +182,57 @@ def read_value(path):
     return value
 
 
+def crossings(grid, signal, level, rising):
+    """Times where the signal crosses the level in one direction, interpolated."""
+    above = signal >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return grid[index] + fraction * (grid[index + 1] - grid[index])
+
+
+def gate_edges(grid, lo, gate, vb, vdd):
+    """Median gate rise and fall after the LO edges, and the gate's shortfall.
+
+    A gate is on while its LO inverter's input is low. The rise ends when the gate
+    reaches VB - 10 mV; a gate that never gets there before the next LO edge counts
+    the whole half period. The fall ends when the gate is below 50 mV.
+    """
+    falling = crossings(grid, lo, vdd / 2, rising=False)
+    rising = crossings(grid, lo, vdd / 2, rising=True)
+    if len(falling) < 2 or len(rising) < 2:
+        raise MeasureError("the LO does not switch in the window")
+    rises, falls, peaks = [], [], []
+    for start in falling:
+        later = rising[rising > start]
+        if len(later) == 0:
+            continue
+        on = (grid >= start) & (grid < later[0])
+        reached = np.nonzero(gate[on] >= vb - 0.01)[0]
+        rises.append((grid[on][reached[0]] if len(reached) else later[0]) - start)
+        peaks.append(float(np.max(gate[on])))
+    for start in rising:
+        later = falling[falling > start]
+        if len(later) == 0:
+            continue
+        off = (grid >= start) & (grid < later[0])
+        reached = np.nonzero(gate[off] <= 0.05)[0]
+        falls.append((grid[off][reached[0]] if len(reached) else later[0]) - start)
+    if not rises or not falls:
+        raise MeasureError("no whole LO half period in the window")
+    return (float(np.median(rises)), float(np.median(falls)),
+            vb - float(np.median(peaks)))
+
+
 def switching(gates_path, transfer_path, bias_path, step=1e-12):
     """Switching term: the LO fundamental of the differential gm(t) over 2 gm0.
 
     gm(t) is the quad's DC transconductance along the running gate waveforms of M1
     and M3 (both driven from RFP into opposite IF nodes), gm0 its value at VB. An
-    ideal square wave between gm0 and 0 gives 2/pi.
+    ideal square wave between gm0 and 0 gives 2/pi. The gate file holds G1, G3, the
+    LO inverters' input LOA and VDD; the bias file holds VB.
     """
-    time, (gate_1, gate_3) = load(gates_path, 2)
+    time, (gate_1, gate_3, lo, vdd) = load(gates_path, 4)
     gate_sweep, (drain,) = load(transfer_path, 1)
     vb = read_value(bias_path)
     transconductance = np.gradient(drain, gate_sweep)
@@ -197,13 +240,16 @@ def switching(gates_path, transfer_path, bias_path, step=1e-12):
     if gm0 <= 0:
         raise MeasureError("no transconductance at VB")
     start, stop = last_window(time, WINDOW_PERIOD_S)
-    grid, (gate_1, gate_3) = uniform(time, [gate_1, gate_3], start, stop, step)
+    grid, (gate_1, gate_3, lo, vdd) = uniform(time, [gate_1, gate_3, lo, vdd], start, stop, step)
     differential = (np.interp(gate_1, gate_sweep, transconductance)
                     - np.interp(gate_3, gate_sweep, transconductance))
     factor = abs(tone(grid, differential, LO_HZ)) / (2 * gm0)
     if factor <= 0:
         raise MeasureError("the gates do not switch")
-    return {"switching_db": 20 * math.log10(factor), "gm0_ms": 1e3 * gm0}
+    rise, fall, shortfall = gate_edges(grid, lo, gate_1, vb, float(np.mean(vdd)))
+    return {"switching_db": 20 * math.log10(factor), "gm0_ms": 1e3 * gm0,
+            "gate_rise_ps": 1e12 * rise, "gate_fall_ps": 1e12 * fall,
+            "gate_shortfall_mv": 1e3 * shortfall}
 
 
 COMMANDS = {

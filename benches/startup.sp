@@ -8,8 +8,8 @@ VDD VDD 0 PWL(0 {vdd_start} {ramp} {vdd})
 
 .control
 set num_threads=1
-* steady-state reference from the operating point
-tran 2p 200n 0 4p
+* steady-state reference from the operating point; VB settles within about 250 ns
+tran 2p 300n 0 4p
 wrdata startup_reference.dat v(XDUT.VB) v(IFP) v(IFN)
 * the ramped run
 alterparam vdd_start=0

@@ -199,10 +199,27 @@ def quad_transfer(tmp_path):
 
 
 def square_gates(time, duty=0.5):
+    # M1's gate is on while LOA is low, which is the first half of each LO period
     phase = (time * 800e6) % 1.0
     gate_1 = np.where(phase < duty, 0.45, 0.0)
     gate_3 = np.where((phase + 0.5) % 1.0 < duty, 0.45, 0.0)
-    return gate_1, gate_3
+    lo = np.where(phase < 0.5, 0.0, 1.2)
+    return gate_1, gate_3, lo, 1.2 + 0 * time
+
+
+def ramped_gates(time, rise, fall, top=0.45):
+    # gates that ramp linearly after each LO edge, to known rise and fall times
+    period = 1 / 800e6
+    phase = (time % period)
+    half = period / 2
+    on = np.minimum(phase / rise, 1.0) * top
+    off = np.maximum(1.0 - (phase - half) / fall, 0.0) * top
+    gate_1 = np.where(phase < half, on, off)
+    shifted = (time + half) % period
+    gate_3 = np.where(shifted < half, np.minimum(shifted / rise, 1.0) * top,
+                      np.maximum(1.0 - (shifted - half) / fall, 0.0) * top)
+    lo = np.where(phase < half, 0.0, 1.2)
+    return gate_1, gate_3, lo, 1.2 + 0 * time
 
 
 def test_switching_ideal_square_is_two_over_pi(tmp_path):
@@ -218,10 +235,10 @@ def test_switching_short_duty_loses_gain_either_gate_order(tmp_path):
     # 25 % duty on each gate: fundamental sin(pi/4) of the 50 % square's
     transfer, bias = quad_transfer(tmp_path)
     time = np.arange(0, 60e-9, 0.25e-12)
-    gate_1, gate_3 = square_gates(time, duty=0.25)
+    gate_1, gate_3, lo, vdd = square_gates(time, duty=0.25)
     expected = 20 * math.log10(2 / math.pi * math.sin(math.pi / 4))
     for first, second in ((gate_1, gate_3), (gate_3, gate_1)):
-        gates = write(tmp_path / "gates.dat", time, first, second)
+        gates = write(tmp_path / "gates.dat", time, first, second, lo, vdd)
         assert measure.switching(gates, transfer, bias)["switching_db"] == pytest.approx(
             expected, abs=0.05)
 
@@ -235,3 +252,35 @@ def test_switching_needs_its_bias_file(tmp_path):
         measure.switching(gates, transfer, str(tmp_path / "vb.txt"))
     with pytest.raises(measure.MeasureError):
         measure.switching(gates, transfer, str(tmp_path / "absent.txt"))
+
+
+@pytest.mark.parametrize("rise,fall", [(200e-12, 80e-12), (80e-12, 200e-12)])
+def test_gate_edges_known_answer(tmp_path, rise, fall):
+    # a linear ramp reaches VB - 10 mV at (1 - 0.01/0.45) of its rise and 50 mV at
+    # (1 - 0.05/0.45) of its fall
+    transfer, bias = quad_transfer(tmp_path)
+    time = np.arange(0, 60e-9, 0.25e-12)
+    gates = write(tmp_path / "gates.dat", time, *ramped_gates(time, rise, fall))
+    figures = measure.switching(gates, transfer, bias)
+    assert figures["gate_rise_ps"] == pytest.approx(1e12 * rise * (1 - 0.01 / 0.45), abs=2)
+    assert figures["gate_fall_ps"] == pytest.approx(1e12 * fall * (1 - 0.05 / 0.45), abs=2)
+    assert figures["gate_shortfall_mv"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_gate_that_never_reaches_vb_counts_the_half_period(tmp_path):
+    # the gate stops 30 mV short of VB: the rise is the whole 625 ps on half
+    transfer, bias = quad_transfer(tmp_path)
+    time = np.arange(0, 60e-9, 0.25e-12)
+    gates = write(tmp_path / "gates.dat", time, *ramped_gates(time, 100e-12, 100e-12, top=0.42))
+    figures = measure.switching(gates, transfer, bias)
+    assert figures["gate_rise_ps"] == pytest.approx(625, abs=2)
+    assert figures["gate_shortfall_mv"] == pytest.approx(30, abs=0.5)
+
+
+def test_gate_edges_need_a_switching_lo(tmp_path):
+    transfer, bias = quad_transfer(tmp_path)
+    time = np.arange(0, 60e-9, 0.25e-12)
+    gate_1, gate_3, lo, vdd = square_gates(time)
+    gates = write(tmp_path / "gates.dat", time, gate_1, gate_3, 0 * lo, vdd)
+    with pytest.raises(measure.MeasureError):
+        measure.switching(gates, transfer, bias)
