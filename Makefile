@@ -3,9 +3,10 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
-BENCHES_TT := conv loft ripple startup vbloop noise
+BENCHES_TT := conv loft ripple vbloop startup noise gainterms switching \
+	lo_buffer_block vb_bias_block if_buffer_block
 
-.PHONY: all tt test signoff unit lock crossings clean
+.PHONY: all tt test signoff unit lock clean
 
 all: tt
 

@@ -1,0 +1,111 @@
+# Ebemix
+
+Ebemix is a double-balanced switched-transconductor down-conversion mixer for IHP
+SG13G2. It converts a 900 MHz RF signal to a 100 MHz IF with an 800 MHz LO from a
+1.2 V supply, for the receive path of a sensor-node chip whose logic shares that
+supply. A Gilbert cell stacks its LO switches on the transconductors and runs out of
+headroom at 1.2 V. Here four NMOS transconductors sit directly on ground with rppd loads
+above them, and the LO does not steer current: LO inverters switch each
+transconductor's gate between ground and a bias rail VB, and the RF is AC-coupled onto
+the same gates. The gain follows VB, so VB comes from a replica loop referenced to a
+bench current, and its supply rejection sets the sidebands around the IF.
+
+Everything is hand-written SPICE on sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. No
+block is drawn yet, so every figure below comes from the schematic, with estimated wire
+capacitance inside the blocks.
+
+## Block diagram
+
+```
+ LOP,LON ──► lo_buffer ──LOA,LOB (0..VDD)──► ┌───────────── core ─────────────┐
+ (100 Ω diff,   self-biased inverters         │ 2 edge-pulse generators        │
+  0 dBm)                                      │ 4 LO inverters on VB, each a   │
+                                              │   pulsed NMOS pass pull-up     │
+ RFP,RFN ──(pins)──────────────────────────►  │ cmim RF coupling → G1..G4      │─IFPC,IFNC─► if_buffer ─► IFP,IFN
+ (100 Ω diff, -40 dBm)                        │ M1..M4 NMOS, rppd loads, IF    │ cmim-coupled   (1 pF diff load)
+                                              │ pole                           │ PMOS followers
+                                              └──────────────▲─────────────────┘   ▲ VGB, PBIAS
+ IREF (50 µA) ─► vb_bias: mirrors + trim, replica, two-stage Miller ──VB────────────┘
+ TRIM2..0 (100)          amp, PMOS source follower, cmim reservoir on VB
+```
+
+| block | file | what it does |
+|---|---|---|
+| lo_buffer | cells/lo_buffer.sp | per phase a cmim-coupled inverter self-biased by an rppd, a driver, and a weak latch between the phases |
+| core | cells/core.sp | edge pulses, four LO inverters on VB, RF coupling, transconductor quad, loads and IF pole |
+| vb_bias | cells/vb_bias.sp | IREF mirrors with the trim, replica transconductor, two-stage Miller amplifier, PMOS follower on VB, 54 pF reservoir, PBIAS and VGB |
+| if_buffer | cells/if_buffer.sp | cmim-coupled PMOS source followers biased from VGB |
+| ebemix | cells/ebemix.sp | top level, instances only |
+
+Top ports, in this order: `ebemix VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM2 TRIM1 TRIM0`.
+
+## Results
+
+Schematic simulation, every block as transistors. "Run" names the sign-off run of
+2026-12-24 (`signoff run signoff/ebemix.toml`, commit "Gate edge figures from the
+switching bench, review rows for the LO buffer and the gate node"); LO feedthrough is
+the worst of 16 fixed mismatch seeds at each corner.
+
+RESULTS_TABLE
+
+Figures that miss a limit or a design budget are listed with their reasons in
+signoff/pending. The LPTV model, the core's layout and the planted faults are not
+built yet.
+
+## The gate node
+
+A plain inverter with its pull-up on VB cannot charge the 0.75 pF gate node in time,
+because its PMOS has only VB - abs(VTP) of overdrive. Each LO inverter here pulls its
+gate up through an NMOS pass device from VB. An edge pulse, about 100 ps long at tt and
+made from the opposite LO phase and a four-inverter delay, kicks the pass device's gate
+about 0.9 V above VB through a cmim, so the gate node charges with close to 1 V of drive.
+After the pulse, a weak long-L NMOS holds the gate at VB's DC level, so the RF couples
+onto the gate through its 0.6 pF capacitor for the rest of the on half. The pulse's kick
+node is restored towards VB in every off half by a small NMOS switch.
+
+This is a change from the published circuit (Design and Simulation of CMOS Active
+Mixers, chapter 5), whose LO inverters are plain. The pass device's gate rises above
+VDD during each pulse, to about 1.5 V at tt, which a reliability review of the thin
+oxide must still accept.
+
+## Set-up
+
+The project needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with
+NumPy and pytest, and signoff, the sign-off command installed on the design machines.
+signoff runs the benches at every corner and holds each figure to the specification.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failure stands in signoff/pending.
+
+| command | what it does |
+|---|---|
+| `make` | runs every bench of the mixer at tt and prints its figures |
+| `make test` | CI: `signoff run` on every configuration in signoff/, then the unit tests |
+
+`.ci/run` installs what CI needs and calls `make test`.
+
+## Benches
+
+Every bench drives the RF and the LO from 100 ohm differential sources (two 50 ohm
+halves): RF 900 MHz at -40 dBm available, LO 800 MHz at 0 dBm available, as sines. IREF
+is 50 uA from the bench, TRIM2..0 are held at 100, and 1 pF sits between IFP and IFN. All
+tones are harmonics of 100 MHz, so a window of whole 10 ns periods gives exact DFT bins.
+
+| bench | deck | figures |
+|---|---|---|
+| conv | benches/conv.sp | conversion gain over the last 40 ns of 240 ns, supply power |
+| loft | benches/loft.sp | LO feedthrough, RF source at zero, last 20 ns of 160 ns |
+| ripple | benches/ripple.sp | sideband rejection for 20 mV at 10 MHz on VDD, with its AM and PM parts |
+| vbloop | benches/vbloop.sp | VB loop phase margin, LO frozen in each state and stopped |
+| startup | benches/startup.sp | VB and IF settling after a 100 ns VDD ramp, against a run started in steady state |
+| noise | benches/noise.sp | DSB noise figure, an estimate from .noise with the quad frozen in each state |
+| gainterms | benches/gainterms.sp | gain budget terms with the quad frozen |
+| switching | benches/switching.sp | switching term from the running gates, gate rise and fall |
+| *_block | benches/blocks/*.sp | each block alone with its neighbours' loads |
+
+benches/measure.py turns the waveforms that the decks write into figures, and
+tests/test_measure.py checks it on signals with known answers.
+
+## Documents
+
+doc/design_review.rst holds the design review's findings and what covers each.
+doc/design_notes.rst records each design failure met so far, with its cause and fix.
