@@ -5,7 +5,7 @@ The plan was reviewed before any design work by readers who saw only the require
 and the plan, and each finding was worked as a concrete failing case (R1 to R15). A
 second reading of the plan and the specification added five cases (C1 to C5); nothing
 was simulated for them beforehand. Each row names the test or run that covers it and
-its result. "Run" is the sign-off run of 2026-12-24 named in README.md, whose figures
+its result. "Run" is the sign-off run of 2026-12-24 named in the README, section Results, whose figures
 are in build/signoff/ebemix/spec/values.csv after `make test`.
 
 .. list-table::
@@ -45,7 +45,8 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - cmim-coupled buffer inputs biased from VGB.
      - if_buffer_block at every corner, row if_buffer_source_headroom; vb_bias_block
        prints every bias source's V_SD
-     - Met at every corner (at least 0.39 V in the block runs).
+     - Met at every corner: at least 0.39 V in the IF buffer and 0.55 V on the VB source
+       (ss_cold).
    * - R4
      - serious
      - At ss_cold the amplifier's inputs sit near 0.33 V, below an NMOS pair's range,
@@ -61,7 +62,8 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - VB is its 10 ns windowed mean in the settle figure; C_res is 54 pF.
      - startup prints vb_ripple_mv beside vb_settle_ns; vbloop runs with the final
        reservoir
-     - Raw ripple about 5 mV at tt; the windowed settle meets its limit.
+     - Raw ripple 5.5 to 6.3 mV peak to peak; the windowed settle meets its limit,
+       460 ns at worst (ss_cold).
    * - R6
      - serious
      - The PMOS follower only sinks; with the LO stopped it carries all of I_S and its
@@ -70,19 +72,20 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - vbloop includes the LO-stopped state; vb_bias_block runs the LO stopped and
        then started; rows follower_gate_window_stopped and _running
      - The loop is stable in every state, but the follower gate sits 0.02 to 0.14 V
-       above VSS (C2); pending.
+       above VSS (C2), 0.05 to 0.13 V in the run; pending.
    * - R7
      - serious
      - At start-up VB overshoots towards its free level while the amplifier slews.
      - Faster first stage, a clamp into the first stage; design PM near 90 degrees.
      - startup at every corner
-     - Overshoot 11 to 43 % against 10 %; five changes tried (design notes); pending.
+     - Overshoot 8.1 to 23.8 % against 10 % (16.5 % at tt); five changes tried
+       (design notes); pending.
    * - R8
      - minor
      - The replica stage adds loop gain, which can push crossover past the VB pole.
      - Crossover kept below 10 MHz and the VB pole above 3 × crossover.
      - vbloop at every corner and LO state
-     - Crossover 2 to 5 MHz, phase margin above 80 degrees in the run.
+     - Phase margin 86.0 to 89.1 degrees over the corners and LO states.
    * - R9
      - minor
      - During each edge both devices of a side are partly off, a 1.6 GHz common-mode
@@ -96,7 +99,7 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
        together -35 to -38 dBc against 40 dB.
      - Three-path budget, L of 0.26 um, LO chain delay budget, AM and PM parts printed.
      - ripple at every corner; lo_buffer_block rows lo_delay_slow and lo_delay_supply
-     - Not met: 25 dB at ss_cold, about 34 dB at tt, with AM and PM of similar size.
+     - Not met: 25.2 dB at ss_cold, 31.9 dB at tt, with AM and PM of similar size.
        A fourth path was found in the core: the edge pulse's timing moves with VDD,
        and the held RF sample makes the gain follow it. Three attempts recorded in the
        design notes; pending.
@@ -131,10 +134,11 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - CI time estimated at 13 to 25 minutes with schematics.
      - Steady-state benches start from the operating point; wall times recorded.
      - the run's log
-     - Wall times at tt, one ngspice thread each: conv 1.5 min, loft 1.6 min a seed,
-       ripple 2.7 min, startup 17 min, vbloop 1 min, switching 1.3 min, the block and
-       small-signal benches under 1.5 min. The whole run took about 35 minutes on 8
-       cores.
+     - Wall times at tt in the run, one ngspice thread each with the benches sharing
+       8 cores, from the times of each deck and its log: conv 2.5 min, loft 1.7 min a
+       seed, ripple 3.0 min, startup 12.2 min, switching 2.4 min, vb_bias_block
+       1.3 min, vbloop 1.1 min, the other benches under 10 s. The specification
+       checks took 1828 s.
    * - C1
      - serious
      - A start-up that ends in a wrong steady state (VB held 100 mV low) passes all
@@ -142,16 +146,17 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - startup also runs from the operating point and compares the ramped run's end
        with it.
      - rows startup_reaches_steady_vb (1 %) and startup_reaches_steady_if (1 dB)
-     - Met in the run; the measurement is tested with a start-up that ends 100 mV low.
+     - Met in the run (0.52 % and 0.07 dB at worst); the measurement is tested with a start-up that ends 100 mV low.
    * - C2
      - serious
      - The PMOS follower on VB has no gate headroom, least at fs and cold.
      - None found inside the specification's structure: a resistor lift of the
        follower's source carries the switching load current and needs a bleed
        several times that current.
-     - vb_bias_block at every corner and at fs_cold and sf_cold; rows
+     - vb_bias_block at every CI corner (fs and sf belong to the crossings, not run
+       yet); rows
        follower_gate_window_stopped and _running
-     - Still open: 0.02 to 0.14 V against 0.15 V; pending.
+     - Still open: 0.05 to 0.13 V against 0.15 V; pending.
    * - C3
      - serious
      - A constant RF coupling k_c ignores the coupling capacitor's reset in each LO

@@ -42,11 +42,35 @@ Top ports, in this order: `ebemix VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM2 TRI
 ## Results
 
 Schematic simulation, every block as transistors. "Run" names the sign-off run of
-2026-12-24 (`signoff run signoff/ebemix.toml`, commit "Gate edge figures from the
-switching bench, review rows for the LO buffer and the gate node"); LO feedthrough is
+2026-12-24 (`signoff run signoff/ebemix.toml`, commit "README, design review
+rows, pending list and the tt target over every bench", on a clean clone, 1828 s of
+spec checks on 8 cores); LO feedthrough is
 the worst of 16 fixed mismatch seeds at each corner.
 
-RESULTS_TABLE
+| row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| conversion gain, dB | at least 5 | 9.48 | 6.11 | 7.50 | 10.84 | met |
+| supply power, mW | at most 12 | 5.85 | – | – | – | met (tt only) |
+| LO feedthrough, mV, worst of 16 seeds | at most 10 | 4.92 | 3.50 | 4.75 | 6.11 | met |
+| supply sideband rejection, dB | at least 40 | 31.9 | 26.9 | 25.2 | 37.3 | **not met**, pending |
+| — its AM part, dB | | 36.0 | 29.5 | 27.2 | 43.1 | printed |
+| — its PM part, dB | | 34.8 | 30.9 | 29.8 | 39.1 | printed |
+| VB loop phase margin, deg, worst LO state | at least 50 | 86.2 | 86.0 | 88.3 | 89.1 | met |
+| VB start-up settle, ns | at most 1000 | 240 | 320 | 460 | 180 | met |
+| VB start-up overshoot, % | at most 10 | 16.5 | 8.1 | 8.5 | 23.8 | **not met**, pending |
+| IF start-up settle, ns | at most 1000 | 130 | 130 | 350 | 120 | met |
+| DSB noise figure, dB (stretch) | at most 13 | 11.5 | 11.0 | 9.9 | 12.9 | met |
+| IIP3 and model agreement | see specification | – | – | – | – | model not built, pending |
+
+Design rows of the project's own configuration, worst corner of the same run: start-up
+ends within 0.52 % of the steady VB and 0.07 dB of the steady IF (both met); follower
+gate window 0.052 V stopped and 0.065 V running against 0.15 V (not met); source
+headroom 0.39 V in the IF buffer and 0.55 V on the VB source (met), amplifier tail
+0.139 V at ss_cold against 0.15 V (not met); gate rise 621 to 627 ps against 200 ps and
+gate fall 114 to 278 ps against 100 ps (not met, see "The gate node"); gate coupling
+-1.84 dB against -1.94 dB (met); LO edges at most 42 ps and duty 49.7 to 50.2 % (met);
+LO chain delay 174 ps and 6.5 ps per 20 mV of VDD at ss_cold against 60 ps and 2 ps
+(not met).
 
 Figures that miss a limit or a design budget are listed with their reasons in
 signoff/pending. The LPTV model, the core's layout and the planted faults are not
@@ -62,6 +86,13 @@ about 0.9 V above VB through a cmim, so the gate node charges with close to 1 V 
 After the pulse, a weak long-L NMOS holds the gate at VB's DC level, so the RF couples
 onto the gate through its 0.6 pF capacitor for the rest of the on half. The pulse's kick
 node is restored towards VB in every off half by a small NMOS switch.
+
+The edges are not yet where the gate-node budget wants them. In the run the gate
+plateau sits 15 to 22 mV below VB, from the pass device's charge injection, so the rise
+measured to within 10 mV of VB never ends inside the half period (621 to 627 ps against
+200 ps); the fall takes 114 to 278 ps against 100 ps, because the opposite gate's rise
+kicks the shared RF pin through its coupling capacitor. Both rows stand in
+signoff/pending; the conversion gain meets its limit at every corner with these edges.
 
 This is a change from the published circuit (Design and Simulation of CMOS Active
 Mixers, chapter 5), whose LO inverters are plain. The pass device's gate rises above
