@@ -210,16 +210,16 @@ def square_gates(time, duty=0.5):
 def ramped_gates(time, rise, fall, top=0.45):
     # gates that ramp linearly after each LO edge, to known rise and fall times
     period = 1 / 800e6
-    phase = (time % period)
     half = period / 2
-    on = np.minimum(phase / rise, 1.0) * top
-    off = np.maximum(1.0 - (phase - half) / fall, 0.0) * top
-    gate_1 = np.where(phase < half, on, off)
-    shifted = (time + half) % period
-    gate_3 = np.where(shifted < half, np.minimum(shifted / rise, 1.0) * top,
-                      np.maximum(1.0 - (shifted - half) / fall, 0.0) * top)
+
+    def gate(phase):
+        on = np.minimum(phase / rise, 1.0) * top
+        off = np.maximum(1.0 - (phase - half) / fall, 0.0) * top
+        return np.where(phase < half, on, off)
+
+    phase = time % period
     lo = np.where(phase < half, 0.0, 1.2)
-    return gate_1, gate_3, lo, 1.2 + 0 * time
+    return gate(phase), gate((time + half) % period), lo, 1.2 + 0 * time
 
 
 def test_switching_ideal_square_is_two_over_pi(tmp_path):

@@ -1,2 +1,0 @@
-.include /work/main/build/headers/tt.sp
-.include cell_m5w2.sp
