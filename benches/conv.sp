@@ -1,4 +1,5 @@
 Ebemix conversion gain and supply power
+.include cells/core.sp
 .include cells/ebemix.sp
 .include benches/stimulus.sp
 VDD VDD 0 {vdd}

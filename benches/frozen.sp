@@ -1,5 +1,6 @@
 * Ebemix blocks with the LO buffer's outputs held static, for frozen-quad analyses
 * lo_state 0 turns phase A on (LOA low), 1 turns phase B on
+.include cells/core.sp
 
 .param lo_state=0
 VLOA LOA 0 {lo_state*vdd}

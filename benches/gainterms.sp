@@ -13,7 +13,7 @@ set num_threads=1
 alterparam lo_state = 0
 reset
 ac lin 90 10meg 900meg
-let gate = v(XCORE.G1) - v(XCORE.G2)
+let gate = v(XCORE.XQ.G1) - v(XCORE.XQ.G2)
 let rf = v(RFP) - v(RFN)
 let ifc = v(IFPC) - v(IFNC)
 let out = v(IFP) - v(IFN)
@@ -30,7 +30,7 @@ set buffer_0 = "$&term"
 alterparam lo_state = 1
 reset
 ac lin 90 10meg 900meg
-let gate = v(XCORE.G3) - v(XCORE.G4)
+let gate = v(XCORE.XQ.G3) - v(XCORE.XQ.G4)
 let rf = v(RFP) - v(RFN)
 let ifc = v(IFPC) - v(IFNC)
 let out = v(IFP) - v(IFN)

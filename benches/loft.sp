@@ -1,4 +1,5 @@
 Ebemix LO feedthrough, RF source at zero amplitude
+.include cells/core.sp
 .include cells/ebemix.sp
 .include benches/stimulus.sp
 .param rf_emf=0

@@ -1,4 +1,5 @@
 Ebemix supply sidebands, 20 mV at 10 MHz on VDD
+.include cells/core.sp
 .include cells/ebemix.sp
 .include benches/stimulus.sp
 VDD VDD 0 SIN({vdd} 20m 10meg)

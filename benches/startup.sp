@@ -1,4 +1,5 @@
 Ebemix start-up, VDD and IREF ramped in 100 ns with LO and RF running
+.include cells/core.sp
 .include cells/ebemix.sp
 .include benches/stimulus.sp
 .param vdd_start={vdd}

@@ -5,6 +5,8 @@ Ebemix VB loop phase margin, LO frozen in each state and stopped
 * capacitor is a resistor VB/I to ground, which carries that average current and its
 * conductance in the frozen states.
 
+.include cells/core.sp
+
 * LO and RF sources as in every bench
 .param rf_emf=4.472m
 VRFP RFPS 0 SIN(0 {rf_emf} 900meg)
