@@ -230,9 +230,9 @@ def switching(gates_path, transfer_path, bias_path, step=1e-12):
     gm(t) is the quad's DC transconductance along the running gate waveforms of M1
     and M3 (both driven from RFP into opposite IF nodes), gm0 its value at VB. An
     ideal square wave between gm0 and 0 gives 2/pi. The gate file holds G1, G3, the
-    LO inverters' input LOA and VDD; the bias file holds VB.
+    LO inverters' input LOA, VDD, the kicked node K1 and VB; the bias file holds VB.
     """
-    time, (gate_1, gate_3, lo, vdd) = load(gates_path, 4)
+    time, (gate_1, gate_3, lo, vdd, _, _) = load(gates_path, 6)
     gate_sweep, (drain,) = load(transfer_path, 1)
     vb = read_value(bias_path)
     transconductance = np.gradient(drain, gate_sweep)
@@ -252,12 +252,81 @@ def switching(gates_path, transfer_path, bias_path, step=1e-12):
             "gate_shortfall_mv": 1e3 * shortfall}
 
 
+def gate_timing(path, step=1e-12):
+    """Edge times, release times and plateau of G1 over the last 10 ns window.
+
+    Edges are G1's crossings of VB/2. The release is the instant at which the kicked
+    node K1, rising back from its lowest point after each kick, has recovered half of
+    that kick; from then on the pull-up is weak. The plateau is G1's mean over the
+    third quarter of each on interval, less VB's mean.
+    """
+    time, (gate, _, _, _, kick, vb) = load(path, 6)
+    start, stop = last_window(time, WINDOW_PERIOD_S)
+    grid, (gate, kick, vb) = uniform(time, [gate, kick, vb], start, stop, step)
+    level = float(np.mean(vb))
+    rising = crossings(grid, gate, level / 2, rising=True)
+    falling = crossings(grid, gate, level / 2, rising=False)
+    releases, plateau = [], []
+    for up in rising:
+        later = falling[falling > up]
+        earlier = falling[falling < up]
+        if len(later) == 0 or len(earlier) == 0:
+            continue
+        # the kick starts at the LO edge, before G crosses VB/2, so look from the
+        # middle of the off interval
+        search = (grid >= (earlier[-1] + up) / 2) & (grid < later[0])
+        low_index = int(np.argmin(np.where(search, kick, np.inf)))
+        depth = kick[low_index]
+        if depth >= 0:
+            raise MeasureError(f"{path}: the kicked node does not go below VSS")
+        recovered = crossings(grid, kick, depth / 2, rising=True)
+        recovered = recovered[(recovered > grid[low_index]) & (recovered < later[0])]
+        if len(recovered) == 0:
+            raise MeasureError(f"{path}: the kick does not decay within the on interval")
+        releases.append(float(recovered[0]))
+        span = later[0] - up
+        held = (grid >= up + 0.5 * span) & (grid < up + 0.75 * span)
+        plateau.append(float(np.mean(gate[held])) - level)
+    if len(rising) < 2 or len(falling) < 2 or not releases:
+        raise MeasureError(f"{path}: the gate does not switch in the window")
+    return rising, falling, np.array(releases), float(np.mean(plateau))
+
+
+def matched_shift(low, high, tolerance=200e-12):
+    """Mean shift of each event in `low` to its nearest event in `high`."""
+    if len(low) == 0 or len(high) == 0:
+        raise MeasureError("no events to compare")
+    shifts = []
+    for event in low:
+        nearest = high[np.argmin(np.abs(high - event))]
+        if abs(nearest - event) > tolerance:
+            raise MeasureError(f"no matching event within {tolerance:.1e} s of {event:.4e} s")
+        shifts.append(nearest - event)
+    return float(np.mean(shifts))
+
+
+def supply_shifts(low_path, high_path):
+    """Gate timing moved by the supply step between two runs of the same LO.
+
+    The edge shift is the mean over rising and falling edges, the phase-modulation
+    figure; release and plateau shifts drive the amplitude part.
+    """
+    low_rising, low_falling, low_release, low_plateau = gate_timing(low_path)
+    high_rising, high_falling, high_release, high_plateau = gate_timing(high_path)
+    edge = (matched_shift(low_rising, high_rising) + matched_shift(low_falling, high_falling)) / 2
+    return {"edge_shift_ps": 1e12 * edge,
+            "release_shift_ps": 1e12 * matched_shift(low_release, high_release),
+            "plateau_shift_mv": 1e3 * (high_plateau - low_plateau),
+            "plateau_mv": 1e3 * low_plateau}
+
+
 COMMANDS = {
     "conv": conversion_gain,
     "loft": lo_feedthrough,
     "ripple": sidebands,
     "startup": startup,
     "switching": switching,
+    "shifts": supply_shifts,
 }
 
 

@@ -2,11 +2,11 @@
 .subckt quad VDD VSS VB RFP RFN LOA LOB KA KB IFPC IFNC
 
 * phase A gates (M1 from RFP, M2 from RFN)
-XG1 VSS VB LOA KA G1 lo_inverter
-XG2 VSS VB LOA KA G2 lo_inverter
+XG1 VSS VB LOA KA K1 G1 lo_inverter
+XG2 VSS VB LOA KA K2 G2 lo_inverter
 * phase B gates (M3 from RFP, M4 from RFN)
-XG3 VSS VB LOB KB G3 lo_inverter
-XG4 VSS VB LOB KB G4 lo_inverter
+XG3 VSS VB LOB KB K3 G3 lo_inverter
+XG4 VSS VB LOB KB K4 G4 lo_inverter
 
 * RF coupling onto the gates
 * 0.6 pF, four times the gate node's own capacitance for a 0.8 coupling ratio
@@ -45,7 +45,7 @@ XM D G S S sg13_lv_nmos w=38u l=0.26u ng=8
 * edge. K decays back to VSS through XRK, and with K at VSS the pull-up is the weak
 * inverter PMOS on VB that holds G for the rest of the on half. K may go below VSS
 * because it touches only a poly gate, a cmim plate and an rppd body.
-.subckt lo_inverter VSS VB LO KICK G
+.subckt lo_inverter VSS VB LO KICK K G
 * pull-down, 0.75 pF to 50 mV within 100 ps
 XMN G LO VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * pull-up, n-well on VB; V_SG at most 1.22 V at ff_cold with the kick

@@ -204,7 +204,24 @@ def square_gates(time, duty=0.5):
     gate_1 = np.where(phase < duty, 0.45, 0.0)
     gate_3 = np.where((phase + 0.5) % 1.0 < duty, 0.45, 0.0)
     lo = np.where(phase < 0.5, 0.0, 1.2)
-    return gate_1, gate_3, lo, 1.2 + 0 * time
+    return gate_1, gate_3, lo, 1.2 + 0 * time, kicked_node(time), 0.45 + 0 * time
+
+
+KICK_TAU = 100e-12
+KICK_EDGE = 10e-12
+
+
+def kick_shape(phase):
+    # a smooth dip: falls with KICK_EDGE, recovers with KICK_TAU, lowest point at -1
+    shape = np.exp(-phase / KICK_TAU) - np.exp(-phase / KICK_EDGE)
+    fine = np.linspace(0, 625e-12, 200001)
+    return shape / np.max(np.exp(-fine / KICK_TAU) - np.exp(-fine / KICK_EDGE))
+
+
+def kicked_node(time, depth=-0.6, delay=0.0):
+    # K1 kicked below VSS at each on edge
+    phase = (time - delay) % (1 / 800e6)
+    return np.where(phase < 0.5 / 800e6, depth * kick_shape(phase), 0.0)
 
 
 def ramped_gates(time, rise, fall, top=0.45):
@@ -219,7 +236,8 @@ def ramped_gates(time, rise, fall, top=0.45):
 
     phase = time % period
     lo = np.where(phase < half, 0.0, 1.2)
-    return gate(phase), gate((time + half) % period), lo, 1.2 + 0 * time
+    return (gate(phase), gate((time + half) % period), lo, 1.2 + 0 * time,
+            kicked_node(time), top + 0 * time)
 
 
 def test_switching_ideal_square_is_two_over_pi(tmp_path):
@@ -235,10 +253,10 @@ def test_switching_short_duty_loses_gain_either_gate_order(tmp_path):
     # 25 % duty on each gate: fundamental sin(pi/4) of the 50 % square's
     transfer, bias = quad_transfer(tmp_path)
     time = np.arange(0, 60e-9, 0.25e-12)
-    gate_1, gate_3, lo, vdd = square_gates(time, duty=0.25)
+    gate_1, gate_3, lo, vdd, kick, vb = square_gates(time, duty=0.25)
     expected = 20 * math.log10(2 / math.pi * math.sin(math.pi / 4))
     for first, second in ((gate_1, gate_3), (gate_3, gate_1)):
-        gates = write(tmp_path / "gates.dat", time, first, second, lo, vdd)
+        gates = write(tmp_path / "gates.dat", time, first, second, lo, vdd, kick, vb)
         assert measure.switching(gates, transfer, bias)["switching_db"] == pytest.approx(
             expected, abs=0.05)
 
@@ -280,7 +298,52 @@ def test_gate_that_never_reaches_vb_counts_the_half_period(tmp_path):
 def test_gate_edges_need_a_switching_lo(tmp_path):
     transfer, bias = quad_transfer(tmp_path)
     time = np.arange(0, 60e-9, 0.25e-12)
-    gate_1, gate_3, lo, vdd = square_gates(time)
-    gates = write(tmp_path / "gates.dat", time, gate_1, gate_3, 0 * lo, vdd)
+    gate_1, gate_3, lo, vdd, kick, vb = square_gates(time)
+    gates = write(tmp_path / "gates.dat", time, gate_1, gate_3, 0 * lo, vdd, kick, vb)
     with pytest.raises(measure.MeasureError):
         measure.switching(gates, transfer, bias)
+
+
+def shifted_run(path, edge_ps=0.0, release_ps=0.0, plateau_mv=0.0):
+    # ramped gates and a kicked node, moved by known amounts in time and level
+    time = np.arange(0, 30e-9, 0.25e-12)
+    gate_1, gate_3, lo, vdd, _, vb = ramped_gates(time - edge_ps * 1e-12, 80e-12, 80e-12)
+    on = gate_1 > 0.2
+    gate_1 = gate_1 + on * plateau_mv * 1e-3
+    kick = kicked_node(time, delay=release_ps * 1e-12)
+    return write(path, time, gate_1, gate_3, lo, vdd, kick, vb)
+
+
+@pytest.mark.parametrize("edge,release,plateau", [(3.0, 1.5, 1.0), (-1.5, -3.0, -0.5)])
+def test_supply_shifts_known_answer(tmp_path, edge, release, plateau):
+    low = shifted_run(tmp_path / "low.dat")
+    high = shifted_run(tmp_path / "high.dat", edge, release, plateau)
+    figures = measure.supply_shifts(low, high)
+    assert figures["edge_shift_ps"] == pytest.approx(edge, abs=0.1)
+    assert figures["release_shift_ps"] == pytest.approx(release, abs=0.1)
+    assert figures["plateau_shift_mv"] == pytest.approx(plateau, abs=0.05)
+
+
+def test_release_is_half_recovery_of_the_kick(tmp_path):
+    # kick at the LO edge, tau 100 ps: the release is 69 ps after each on edge
+    path = shifted_run(tmp_path / "run.dat")
+    rising, _, releases, _ = measure.gate_timing(path)
+    lags = [r - rising[rising <= r][-1] for r in releases]
+    # half recovery of the dip, found on a fine grid; G1 crosses VB/2 40 ps into its
+    # 80 ps ramp, and the kick starts at the LO edge
+    fine = np.linspace(0, 625e-12, 625001)
+    shape = kick_shape(fine)
+    half = fine[np.nonzero((fine > fine[np.argmax(shape)]) & (shape <= 0.5))[0][0]]
+    assert np.median(lags) == pytest.approx(half - 40e-12, abs=0.5e-12)
+    assert len(releases) >= 6
+
+
+def test_supply_shifts_need_a_kick_below_vss(tmp_path):
+    time = np.arange(0, 30e-9, 0.25e-12)
+    gate_1, gate_3, lo, vdd, kick, vb = ramped_gates(time, 80e-12, 80e-12)
+    flat = write(tmp_path / "flat.dat", time, gate_1, gate_3, lo, vdd, 0 * kick + 0.1, vb)
+    good = shifted_run(tmp_path / "good.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.supply_shifts(good, flat)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_shifts(good, str(tmp_path / "absent.dat"))
