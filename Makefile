@@ -6,7 +6,7 @@ PYTHON ?= python3
 BENCHES_TT := conv loft ripple vbloop startup noise gainterms switching \
 	lo_buffer_block vb_bias_block if_buffer_block
 
-.PHONY: all tt test signoff unit lock clean
+.PHONY: all tt test signoff unit lock clean crossings
 
 all: tt
 
@@ -33,3 +33,19 @@ lock:
 
 clean:
 	rm -rf build spec
+
+# crossings, once outside CI; the log is read into doc/crossings.rst
+CROSS := crossings/ebemix.toml
+CROSS_CORNERS := fs_cold,fs_hot,sf_cold,sf_hot,ff_hot_low,ss_cold_bcs,ff_cold_wcs
+crossings:
+	mkdir -p build/crossings
+	signoff sim $(CROSS) conv lo_buffer_block vb_bias_block if_buffer_block switching \
+	  --corner $(CROSS_CORNERS) -j 8 --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
+	signoff sim $(CROSS) conv --corner ss_hot --samples 16 -j 8 \
+	  --out build/crossings/seeds 2>&1 | tee build/crossings/seeds.log
+	for ramp in 10n 1u; do \
+	  signoff sim $(CROSS) startup --corner tt --at ramp=$$ramp --out build/crossings/ramp_$$ramp \
+	    2>&1 | tee build/crossings/ramp_$$ramp.log; \
+	done
+	signoff sim $(CROSS) startup --corner tt --at lo_delay=500n --out build/crossings/late_lo \
+	  2>&1 | tee build/crossings/late_lo.log

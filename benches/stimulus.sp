@@ -7,9 +7,11 @@ VRFN RFNS 0 SIN(0 {-rf_emf} 900meg)
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 
-* LO 800 MHz from two 50 ohm halves, EMF per half 0.4472 V for 0 dBm available
-VLOP LOPS 0 SIN(0 0.4472 800meg)
-VLON LONS 0 SIN(0 -0.4472 800meg)
+* LO 800 MHz from two 50 ohm halves, EMF per half 0.4472 V for 0 dBm available;
+* lo_delay starts it late (a crossing of the start-up)
+.param lo_delay=0
+VLOP LOPS 0 SIN(0 0.4472 800meg {lo_delay})
+VLON LONS 0 SIN(0 -0.4472 800meg {lo_delay})
 RLOP LOPS LOP 50
 RLON LONS LON 50
 
