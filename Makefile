@@ -6,7 +6,7 @@ PYTHON ?= python3
 BENCHES_TT := conv loft ripple vbloop startup noise gainterms switching \
 	lo_buffer_block vb_bias_block if_buffer_block
 
-.PHONY: all tt test signoff unit lock clean
+.PHONY: all tt test layout rules picture signoff unit lock clean
 
 all: tt
 
@@ -16,8 +16,22 @@ tt:
 	  signoff sim signoff/ebemix.toml $$bench --corner tt || exit 1; \
 	done
 
-# CI: sign-off on every configuration, then the unit tests, whose summary ends the log
-test: signoff unit
+# CI: the quad's layout and its two-rule check, sign-off on every configuration, then
+# the unit tests, whose summary ends the log
+test: layout rules signoff unit
+
+# the quad's GDS from the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	klayout -zz -r layout/quad.py
+
+rules: layout
+	$(PYTHON) layout/check_rules.py build/layout/quad.gds
+
+picture: layout
+	klayout -zz -r doc/quad_layout.py
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -25,12 +25,6 @@ XM4 IFPC G4 VSS transconductor
 * about 2 kOhm, 0.7 V at the on-device's current
 XRLP VDD IFPC VSS rppd w=2u l=15u b=0
 XRLN VDD IFNC VSS rppd w=2u l=15u b=0
-
-* wiring estimates until the quad is drawn
-CWG1 G1 VSS 10f
-CWG2 G2 VSS 10f
-CWG3 G3 VSS 10f
-CWG4 G4 VSS 10f
 .ends quad
 
 * One transconductor. The vb_bias replica and the switching bench repeat its device
