@@ -9,11 +9,11 @@ XG3 VSS VB LOB KB K3 G3 lo_inverter
 XG4 VSS VB LOB KB K4 G4 lo_inverter
 
 * RF coupling onto the gates
-* 0.6 pF, four times the gate node's own capacitance for a 0.8 coupling ratio
-XCC1 RFP G1 cap_cmim w=20u l=20u
-XCC2 RFN G2 cap_cmim w=20u l=20u
-XCC3 RFP G3 cap_cmim w=20u l=20u
-XCC4 RFN G4 cap_cmim w=20u l=20u
+* 0.72 pF, four times the gate node's own 0.18 pF for a 0.8 coupling ratio
+XCC1 RFP G1 cap_cmim w=22u l=22u
+XCC2 RFN G2 cap_cmim w=22u l=22u
+XCC3 RFP G3 cap_cmim w=22u l=22u
+XCC4 RFN G4 cap_cmim w=22u l=22u
 
 * transconductors, M1 and M4 into IFPC, M2 and M3 into IFNC
 XM1 IFPC G1 VSS transconductor

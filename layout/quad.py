@@ -113,7 +113,9 @@ Y_K = {1: 12.6, 2: 13.4, 3: 14.2, 4: 15.0}
 Y_P = 17.0           # inverter pull-up halves, 4 um fingers
 Y_TAP_P = 22.0
 Y_CC = 26.6          # RF coupling capacitors
-Y_CK = 50.0          # kick capacitors
+CC_SIZE = 22.0       # RF coupling capacitor side, as in cells/quad.sp
+CC_PITCH = CC_SIZE + 3.0
+Y_CK = 52.0          # kick capacitors
 
 # substrate ties and the n-well tie, full width
 place("ptap1", {"w": "%gu" % (RIGHT - LEFT), "l": "1u"}, LEFT, Y_TAP_T)
@@ -137,6 +139,7 @@ for net, y in Y_LO.items():
     label("Metal3", net, -0.3, y)
 for index, y in Y_K.items():
     wire_h("Metal3", LEFT, RIGHT, y)
+    label("Metal3", "K%d" % index, LEFT + 0.2, y)
 
 for slot, index in enumerate(ORDER):
     x = slot * PITCH
@@ -201,26 +204,28 @@ for slot, index in enumerate(ORDER):
 # RF coupling capacitors in the order 1 3 2 4, each on its own Metal4 riser
 CC_ORDER = [1, 3, 2, 4]
 for position, index in enumerate(CC_ORDER):
-    x = 1.0 + position * 23.0
-    place("cmim", {"w": "20u", "l": "20u"}, x, Y_CC)
-    riser = x + 10.0
+    x = 1.0 + position * CC_PITCH
+    place("cmim", {"w": "%gu" % CC_SIZE, "l": "%gu" % CC_SIZE}, x, Y_CC)
+    riser = x + CC_SIZE / 2
     via(riser, Y_GATE[index], "Metal3", "Metal4")
     wire_v("Metal4", riser, Y_GATE[index], Y_CC - 0.3)
     via(riser, Y_CC - 0.3, "Metal4", "Metal5")
 
 # kick capacitors in the order 1 2 3 4, their risers between the coupling capacitors
 for position, index in enumerate([1, 2, 3, 4]):
-    x = 3.0 + position * 23.0
+    x = 3.0 + position * CC_PITCH
     place("cmim", {"w": "16u", "l": "16u"}, x, Y_CK)
-    riser = -1.0 + position * 23.0 if position == 0 else -0.5 + position * 23.0
+    riser = -1.0 if position == 0 else -0.5 + position * CC_PITCH
     via(riser, Y_K[index], "Metal3", "Metal4")
     wire_v("Metal4", riser, Y_K[index], Y_CK)
     wire_h("Metal4", riser - 0.15, x + 1.0, Y_CK - 0.15)
     via(x + 0.85, Y_CK - 0.15, "Metal4", "Metal5")
 
 # RF and kick inputs on TopMetal2 straps over the top plates
-STRAPS = [("RFP", 1.0, 24.0, Y_CC, 20.0), ("RFN", 47.0, 70.0, Y_CC, 20.0),
-          ("KA", 3.0, 26.0, Y_CK, 16.0), ("KB", 49.0, 72.0, Y_CK, 16.0)]
+STRAPS = [("RFP", 1.0, 1.0 + CC_PITCH, Y_CC, CC_SIZE),
+          ("RFN", 1.0 + 2 * CC_PITCH, 1.0 + 3 * CC_PITCH, Y_CC, CC_SIZE),
+          ("KA", 3.0, 3.0 + CC_PITCH, Y_CK, 16.0),
+          ("KB", 3.0 + 2 * CC_PITCH, 3.0 + 3 * CC_PITCH, Y_CK, 16.0)]
 for net, first, second, y, size in STRAPS:
     centre = y + size / 2
     box("TopMetal2", first + 2.0, centre - 1.5, second + size - 2.0, centre + 1.5)
