@@ -1,5 +1,6 @@
 lo_buffer testbench
-* 0 dBm LO from two 50 ohm halves, 150 fF core load on each output
+* 0 dBm LO from two 50 ohm halves, the core itself as the load on LOA and LOB
+.include cells/core.sp
 
 .option method=gear reltol=1e-4
 
@@ -11,9 +12,14 @@ RLOP sourcep LOP 50
 RLON sourcen LON 50
 
 * block and core load
+* The core runs from its own supply, so the power is the buffer's alone. VB comes
+* from a source because only the LO inverters' input devices matter here.
 Xbuffer VDD 0 LOP LON LOA LOB lo_buffer
-CLOA LOA 0 150f
-CLOB LOB 0 150f
+Vcore VDDCORE 0 {vdd}
+Vvb VB 0 0.45
+RRFP RFP 0 50
+RRFN RFN 0 50
+Xcore VDDCORE 0 VB RFP RFN LOA LOB IFPC IFNC core
 
 .save v(VDD) v(sourcep) v(sourcen) v(LOA) v(LOB) i(Vdd)
 
@@ -27,6 +33,7 @@ while run < 2
   if run = 1
     let vdd_high = vdd_nominal + 0.02
     alter Vdd dc = $&vdd_high
+    alter Vcore dc = $&vdd_high
   end
   tran 1p 40n 0 2p
 
@@ -96,7 +103,23 @@ while run < 2
     let delay_b = (delay_b_rise + delay_b_fall + abs(delay_b_rise - delay_b_fall)) / 2
     let delay_worst_ps = (delay_a + delay_b + abs(delay_a - delay_b)) / 2
 
+    * peaks of both outputs beyond the rails, from 20 ns
+    meas tran a_peak max v(loa) from=20n to=40n
+    meas tran b_peak max v(lob) from=20n to=40n
+    meas tran a_trough min v(loa) from=20n to=40n
+    meas tran b_trough min v(lob) from=20n to=40n
+    let peak = (a_peak + b_peak + abs(a_peak - b_peak)) / 2
+    let trough = (a_trough + b_trough - abs(a_trough - b_trough)) / 2
+    let overshoot_mv = (peak - vdd_now) * 1e3
+    let undershoot_mv = -trough * 1e3
+    let stress_high = peak
+    let stress_low = vdd_now - trough
+    let stress_v = (stress_high + stress_low + abs(stress_high - stress_low)) / 2
+
     echo "power_mw = $&power_mw"
+    echo "overshoot_mv = $&overshoot_mv"
+    echo "undershoot_mv = $&undershoot_mv"
+    echo "stress_v = $&stress_v"
     echo "rise_ps = $&rise_ps"
     echo "fall_ps = $&fall_ps"
     echo "duty_pct = $&duty_pct"
