@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut, with its cause and
-the fix, or the reason it is still open. Figures name the run that made them. Block
+Each entry is a design failure met while building the mixer, with its cause and the
+fix, or the reason it is still open. Figures name the run that made them. Block
 runs are plain ngspice decks with the corner headers that signoff writes, run one at a
 time per corner. "tt run" is `signoff sim signoff/ebemix.toml BENCH --corner tt` on
 2026-12-24.
@@ -30,28 +30,81 @@ Kick that decays on its own
   rising edge and a 450 ps pulse.
 
 Gate plateau below VB
-  The gate reaches about 0.44 V and drops to about 0.42 V when the pass device turns
-  off, 25 to 30 mV under VB (tt, ideal VB). Channel charge and overlap coupling of the
-  24 um pass device land on the gate node. The replica holds 0.35 mA at VB, so the core
-  runs at about 0.26 mA a side. A wider pass device settles faster but injects more.
-  Open: the first cut keeps the offset and takes the gain as measured.
+  In the first cut the gate reached about 0.44 V and dropped to about 0.42 V when the
+  NMOS pass device turned off, 25 to 30 mV under VB (tt, ideal VB), from the channel
+  charge and overlap coupling of the 24 um pass device. That gate switch is replaced
+  (next entries).
 
 Supply sidebands from the pulse timing
-  With an ideal LO and VB, the core alone gave 33.9 dB of sideband rejection (AM part
-  34.4 dB). Splitting the core's supply showed the edge pulse generator as the cause
-  (48.8 dB with the pulse generator on a clean supply, 35.5 dB with the loads on a clean
-  supply). Its four-inverter delay moves the pass device's release by about 10 ps for
-  20 mV, and the gate holds the RF sample taken at release for the rest of the on half,
-  so the conversion gain follows the release instant. Tried: a slow release edge
-  (35.8 dB), an RC-defined pulse (45.7 dB with a 455 ps pulse but 4.9 dB of gain, and no
-  better than 34.9 dB at pulse widths that keep the gain). Open, listed in
-  signoff/pending.
+  With an ideal LO and VB, the first cut's core alone gave 33.9 dB of sideband
+  rejection (AM part 34.4 dB). Splitting the core's supply showed the edge pulse
+  generator as the cause (48.8 dB with the pulse generator on a clean supply, 35.5 dB
+  with the loads on a clean supply). Its four-inverter delay moves the pass device's
+  release by about 10 ps for 20 mV, and the gate holds the RF sample taken at release
+  for the rest of the on half, so the conversion gain follows the release instant.
+  Tried: a slow release edge (35.8 dB), an RC-defined pulse (45.7 dB with a 455 ps
+  pulse but 4.9 dB of gain, and no better than 34.9 dB at pulse widths that keep the
+  gain).
+
+Pass device above the oxide rating
+  The first cut kicked its NMOS pass device's gate to about 1.5 V at tt, above the
+  1.32 V that the supply ever reaches. We tried three replacements in scratch decks on
+  the landed cells (tt unless named, one plain ngspice run each):
+
+  1. A PMOS pass from VB, its gate kicked below VSS by a VDD inverter and returned to
+     VB by an rppd, so that the RC decay sets the release. With 48 to 160 um of PMOS
+     and 0.6 pF on the gate, the gate reached only 0.08 to 0.35 V of 0.44 V. The kick
+     is divided by the inverted channel's gate capacitance, the PMOS conducts for only
+     about tau ln(A/abs(VTP)), and a longer tau moves the release by tau dVDD/VDD
+     (7.5 ps at tau = 450 ps for 20 mV).
+  2. The published inverter with an NMOS follower from VDD as an edge assist, its gate
+     switched to VF = VB + V_GS. With an ideal VF the whole mixer gave 8.1 dB and
+     36.6 dB of sideband rejection (AM 46.4, PM 38.9 dB) at tt, but at ss_cold VF
+     needs about 1.1 V against the 1.08 V supply. With a real VF (a diode on VB fed
+     from a PMOS mirror) the gate stopped at 0.45 V against VB = 0.527 V and the gain
+     fell to 0.0 to 0.8 dB at ss_cold.
+  3. The published inverter whose pull-up gate K is kicked below VSS at each rising
+     edge and rests at VSS through an rppd, so that the pull-up is strong for the
+     first 100 to 150 ps and then the weak inverter PMOS on VB. This is the circuit
+     now in the quad: 7.12 dB and 7.50 mW at tt, largest V_SG 1.22 V at ff_cold.
+
+Hold too strong at sf_hot
+  With K resting at VSS the pull-up's V_SG during the hold is VB. At sf_hot (slow
+  NMOS, so VB near 0.5 V, fast PMOS) that turns the pull-up well on, the gate node
+  loses its high impedance to the RF, and the conversion gain falls to 2.9 dB (crossing
+  run, scratch deck). Two rest levels for K were tried. A PMOS diode from VB with an
+  rppd sink (K resting at VB - V_SG) gave 8.8 dB at sf_hot and 9.7 dB at tt, but the
+  kick currents rectify in the diode and move K's rest level with the kick amplitude,
+  so the AM part at ss_cold fell from 34.2 to 20.3 dB. An rppd divider of VB (K
+  resting at a quarter to a third of VB) is linear and gave 7.3 to 9.8 dB at sf_hot
+  and an AM part of 52.5 dB at tt, but at ss_cold the hold then leaves the gate where
+  the kick put it and the sidebands fell to 6.5 dB. Open, listed with the crossings.
+
+Gate coupling after the change
+  The 64 um pull-up's drain and overlap add about 45 fF to each gate node, so the RF
+  to gate coupling with 0.6 pF capacitors fell to -2.35 dB against -1.94 dB (tt,
+  gainterms). The coupling capacitors are now 0.72 pF (22 um), -1.92 dB on the
+  schematic. A 24 um capacitor gave -1.59 dB and 9.9 dB of gain at tt, but only 2.6 dB
+  at ss_cold, where the weak pull-up no longer finishes the larger charge within the
+  on half; 22 um gave 10.3 dB there.
+
+Supply sidebands with the kicked pull-up
+  The kicked pull-up gives 42.1 dB at tt (AM 45.6, PM 49.8 dB) and 29.0 dB at ss_cold
+  (AM 34.2, PM 31.4 dB), against 25.2 dB for the first cut at ss_cold. At ss_cold the
+  switching bench shows why: for 20 mV more VDD the gate edges move 11.3 ps earlier on
+  average, the release 7.9 ps and the gate plateau 7.1 mV. The kick's amplitude
+  follows VDD, and at ss_cold the weak pull-up (V_SG = VB = 0.51 V against
+  abs(VTP) near 0.6 V) cannot bring the gate back to VB, so the plateau is whatever
+  the strong phase left. The LO buffer's delay moves another 6.5 ps. Open: the row
+  stays pending with its best figure; a kick whose amplitude does not follow VDD needs
+  a regulated rail for the kick drivers.
 
 Slow gate fall
-  The gate takes about 170 ps to fall to 50 mV against a 100 ps budget. The opposite
-  phase's gate, rising on the same RF pin, kicks that pin through its 0.6 pF coupling
-  capacitor and the 50 ohm source half. Doubling the pull-down gave 128 ps for 0.35 dB
-  less gain, so the first cut keeps the 8 um device.
+  The gate takes about 170 ps (first cut) and 181 ps (kicked pull-up, tt) to fall to
+  50 mV against a 100 ps budget, 306 ps at ss_cold. The opposite phase's gate, rising
+  on the same RF pin, kicks that pin through its coupling capacitor and the 50 ohm
+  source half. Doubling the pull-down gave 128 ps for 0.35 dB less gain in the first
+  cut.
 
 LO buffer
 ---------
