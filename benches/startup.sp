@@ -10,13 +10,13 @@ VDD VDD 0 PWL(0 {vdd_start} {ramp} {vdd})
 .control
 set num_threads=1
 * steady-state reference from the operating point; VB settles within about 250 ns
-tran 2p 300n 0 4p
+tran 5p 300n 0 10p
 wrdata startup_reference.dat v(XDUT.VB) v(IFP) v(IFN)
 * the ramped run
 alterparam vdd_start=0
 alterparam iref_start=0
 reset
-tran 2p 1500n 0 4p
+tran 5p 1500n 0 10p
 wrdata startup.dat v(VDD) v(XDUT.VB) v(IFP) v(IFN)
 .endc
 .end

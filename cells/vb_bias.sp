@@ -1,12 +1,12 @@
 * Ebemix replica bias: VB rail for the LO inverters, PBIAS and VGB for the IF buffer
 .subckt vb_bias VDD VSS IREF TRIM2 TRIM1 TRIM0 VB PBIAS VGB
-XLOOP VDD VSS IREF TRIM2 TRIM1 TRIM0 VB PBIAS VGB SENSE SENSE vb_bias_open
+XLOOP VDD VSS IREF TRIM2 TRIM1 TRIM0 VB PBIAS VGB SENSE SENSE FD FD vb_bias_open
 .ends vb_bias
 
-* The whole bias generator, with the replica drain (SENSE) and the amplifier input
-* (AMPIN) on separate pins so that the loop bench can break the loop there. vb_bias ties
-* them together.
-.subckt vb_bias_open VDD VSS IREF TRIM2 TRIM1 TRIM0 VB PBIAS VGB SENSE AMPIN
+* The whole bias generator with both loops on pins, so that the loop bench can break
+* them: the replica drain (SENSE) against the amplifier input (AMPIN), and the follower
+* drain (FD) against the shunt gate (SHUNTG). vb_bias ties each pair together.
+.subckt vb_bias_open VDD VSS IREF TRIM2 TRIM1 TRIM0 VB PBIAS VGB SENSE AMPIN FD SHUNTG
 
 * reference input
 XMN0 IREF IREF VSS VSS sg13_lv_nmos w=32u l=4u ng=64
@@ -63,9 +63,9 @@ XMPD PD PD VDD VDD sg13_lv_pmos w=1u l=0.5u
 * to stay saturated with the inputs at 0.3 V (ss_hot).
 XMT TAIL PD VDD VDD sg13_lv_pmos w=2u l=1u
 * about 12 uA, sets the slew rate
-XM1 O1M VREF S1 TAIL sg13_lv_pmos w=10u l=1u ng=2
-* weak inversion for a low V_SG
-XM2 O1 AMPIN S2 TAIL sg13_lv_pmos w=10u l=1u ng=2
+XM1 O1M VREF S1 TAIL sg13_lv_pmos w=40u l=1u ng=8
+* deep weak inversion, so the tail keeps 0.15 V at ss_cold
+XM2 O1 AMPIN S2 TAIL sg13_lv_pmos w=40u l=1u ng=8
 * matches XM1
 XRD1 TAIL S1 VSS rppd w=0.5u l=30u b=0
 * 16 kOhm, cuts gm1 to about gm/4 so the tail can be large
@@ -90,14 +90,37 @@ XMCL O1 SENSE VREF VDD sg13_lv_pmos w=2u l=0.5u
 * Miller compensation
 XRZ O1 CZ VSS rppd w=1u l=10u b=0
 * 2.7 kOhm, LHP zero near the output pole
-XCC CZ FG cap_cmim w=75u l=75u
-* 8.4 pF, crossover 2 to 5 MHz
+XCC CZ FG cap_cmim w=95u l=95u
+* 12 pF, crossover 1.5 to 4 MHz, below the follower's own pole
 
-* VB source and follower
-XMS VB PD VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
-* 1.5 mA, 1.5x the worst switching load
-XMF VSS FG VB VB sg13_lv_pmos w=6000u l=0.26u ng=1200
-* weak inversion at 1.5 mA, keeps the gate above VSS
+* VB source
+XMS VB PD VDD VDD sg13_lv_pmos w=180u l=0.5u ng=36
+* 2.25 mA, 1.6x the worst switching load (1.37 mA at ss_cold)
+
+* flipped-voltage follower
+* The follower runs at a fixed 12.5 uA set at its drain, and the shunt sinks the rest
+* of the source current. At 1/160 of the current the follower's gate sits about
+* 0.15 V further above VSS than a plain follower's.
+XMF FD FG VB VB sg13_lv_pmos w=6000u l=0.26u ng=1200
+XMFB FD IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=16
+* 16 units
+XMN VB SHUNTG VSS VSS sg13_lv_nmos w=1000u l=0.26u ng=100
+* V_GS about 0.1 V below VB, so the follower stays saturated
+XCF FD VB cap_cmim w=65u l=65u
+* 6 pF inner-loop compensation: above a few MHz the shunt's gate follows VB, so the
+* shunt damps the reservoir like a diode
+
+* start-up hold
+* A power-on pulse holds the follower gate at VSS until about 250 ns after the supply
+* ramp. VB starts below its value and then rises at the amplifier's slew rate. Two
+* inverters square the RC decay, because a slow release winds up the amplifier.
+XCH VDD POR cap_cmim w=50u l=50u
+XRH POR VSS VSS rppd w=0.5u l=150u b=0
+XMHN1 PORN POR VSS VSS sg13_lv_nmos w=1u l=0.5u
+XMHP1 PORN POR VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMHN2 HOLD PORN VSS VSS sg13_lv_nmos w=1u l=0.5u
+XMHP2 HOLD PORN VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMH FG HOLD VSS VSS sg13_lv_nmos w=2u l=0.5u
 
 * reservoir
 XCR1 VB VSS cap_cmim w=100u l=100u

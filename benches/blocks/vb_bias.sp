@@ -1,14 +1,18 @@
 vb_bias testbench
 * The switched gate load takes 2*cnode*VB from VB on every LO edge (1.6 GHz) as a
 * trapezoid of 120 ps area. Windowed means come from ideal integrators, 1 V per us.
+* cnode matches the 1.04 mA that the vbloop transient measures at tt.
 
-.param cnode=0.4p
+.param cnode=0.75p
 .param gload={2*cnode/120p}
 .param vstart=0
 .param istart=0
+.param tone=0
 
-* supply and reference, ramped together in the start-up run
-Vdd VDD 0 dc {vdd} pwl(0 {vstart} 100n {vdd})
+* supply and reference, ramped together in the start-up run; a 10 MHz tone for the
+* supply rejection run
+Vdd VDDR 0 dc {vdd} pwl(0 {vstart} 100n {vdd})
+Vtone VDD VDDR dc 0 sin(0 {tone} 10meg)
 Iref VDD IREF dc 50u pwl(0 {istart} 100n 50u)
 
 * trim code 100
@@ -105,5 +109,17 @@ let steady = (v(vbi)[nw2] - v(vbi)[nw2-1])/(1e6*10n)
 let release = abs($vbfinal/steady - 1)*100
 echo "vb_steady_v = $&steady"
 echo "vb_release_err_pct = $&release"
+
+* 20 mV at 10 MHz on VDD from a steady operating point, VB's tone over the last 100 ns
+alterparam tone = 20m
+reset
+tran 0.1n 400n 0 10p
+linearize v(vb)
+let window = v(vb)[3000,3999]
+let moment = time[3000,3999]
+let in_phase = mean(window*cos(2*pi*10e6*moment))
+let quadrature = mean(window*sin(2*pi*10e6*moment))
+let tone_mv = 2e3*sqrt(in_phase^2 + quadrature^2)
+echo "vb_ripple_10meg_mv = $&tone_mv"
 .endc
 .end
