@@ -115,6 +115,7 @@ Y_TAP_P = 22.0
 Y_CC = 26.6          # RF coupling capacitors
 CC_SIZE = 22.0       # RF coupling capacitor side, as in cells/quad.sp
 CC_PITCH = CC_SIZE + 3.0
+KICK_R_LENGTH = 2.0  # kick resistor, as in cells/quad.sp
 Y_CK = 52.0          # kick capacitors
 
 # substrate ties and the n-well tie, full width
@@ -238,10 +239,11 @@ for net, first, second, y, size in STRAPS:
 # kick resistors from each K to VSS, left of the array
 for index in (1, 2, 3, 4):
     x = LEFT + 0.5 + (index - 1) * 3.2
-    place("rppd", {"w": "2u", "l": "2u", "b": "0"}, x, 8.0)
+    place("rppd", {"w": "2u", "l": "%gu" % KICK_R_LENGTH, "b": "0"}, x, 8.0)
     wire_v("Metal1", x + 1.0, Y_TAP_N + 0.5, 8.0 - 0.28, 0.3)
-    via(x + 1.0, 10.28, "Metal1", "Metal2")
-    wire_v("Metal2", x + 1.0, 10.28, Y_K[index])
+    head = 8.0 + KICK_R_LENGTH + 0.28
+    via(x + 1.0, head, "Metal1", "Metal2")
+    wire_v("Metal2", x + 1.0, head, Y_K[index])
     via(x + 1.0, Y_K[index], "Metal2", "Metal3")
 
 # loads interdigitated A B B A, each as two series halves of 7.5 um
