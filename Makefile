@@ -55,7 +55,7 @@ CROSS_CORNERS := fs_cold,fs_hot,sf_cold,sf_hot,ff_hot_low,ss_cold_bcs,ff_cold_wc
 crossings: layout
 	mkdir -p build/crossings
 	signoff sim $(CROSS) conv lo_buffer_block vb_bias_block if_buffer_block \
-	  --corner $(CROSS_CORNERS) -j $(JOBS) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
+	  --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
 	signoff sim $(CROSS) conv --corner ss_hot --samples 16 -j $(JOBS) \
 	  --out build/crossings/seeds 2>&1 | tee build/crossings/seeds.log
 	for ramp in 10n 1u; do \

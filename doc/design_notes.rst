@@ -111,21 +111,41 @@ LO buffer
 
 Input stage in weak inversion
   A small input stage driving a large driver gave 185 ps of delay at tt and 290 ps at
-  ss_cold. At ss_cold the self-biased stage carries only about 1.8 uA/um because
-  VTN + abs(VTP) exceeds 1.08 V. The input stage is now wide and self-loaded, with one
-  driver after it.
+  ss_cold. At ss_cold a self-biased inverter at its trip point has V_GS + V_SG = VDD =
+  1.08 V, below VTN + abs(VTP) (about 1.2 V cold), so both devices sit below threshold.
+  The first cut's wide, self-loaded input stage reached 174 ps (165 ps with the real
+  core as load) and moved 6.1 to 6.5 ps for 20 mV of VDD.
 
-Delay and its supply sensitivity
-  The chain delay is 174 ps at ss_cold against a 60 ps budget, and it moves by 6.5 ps
-  for 20 mV of VDD against 2 ps. The 0 dBm sine slews at 2.25 V/ns, so lifting the input
-  0.2 V above its bias takes about 100 ps, and the trip point does not follow VDD/2
-  exactly. Tapered chains of three and four stages were worse. Open: a stronger LO, a
-  filtered supply for the buffer, or an input stage in strong inversion would be needed.
+Split gate bias
+  Each stage's NMOS and PMOS gates now have their own cmim and their own bias, so both
+  conduct when the input crosses. The input NMOS is self-biased from the stage output
+  through an rppd and the input PMOS from a reference one V_SG below VDD; the driver is
+  AC-coupled and its gates are fed back from LOA, with rppds to VDD and VSS that lift
+  the NMOS gate and lower the PMOS gate. At ss_cold, on the block bench with the core
+  as its load: 58.8 ps and 2.51 ps for 20 mV (budget 2 ps), 1.83 ps of it from the
+  input stage, whose reference current follows VDD through its resistor. Tried on the
+  way (ss_cold): split bias in the input stage alone, 93 ps and 3.1 ps with 43.7 % duty,
+  because the stage's output rested 0.6 V away from the driver's trip point; an
+  AC-coupled self-biased driver, 76 to 89 ps and 2.9 to 3.3 ps, the driver below
+  threshold at its own trip point; three stages with crossed outputs, 116 to 134 ps;
+  latches between the phases, 93 to 110 ps. A 32/32 um input stage reached 50.7 ps and
+  2.37 ps but 3.25 mW at tt, over the 3 mW budget.
+  With the new buffer the whole mixer's sideband rejection at ss_cold read 27.4 dB
+  against 29.0 dB with the old one (schematic quad, before the new VB follower), with
+  the PM part lower (28.6 against 31.4 dB) although the buffer's own shift fell. The
+  cause was not found. With the new VB follower and the extracted quad, ss_cold reads
+  35.1 dB (sim, ripple at ss_cold).
+
+Outputs above VDD
+  The first driver's outputs peaked 15 mV above VDD from Miller coupling, 1.335 V at
+  ff_cold, above the core's 1.32 V rating. The AC-coupled driver stays inside the rails
+  at every CI corner (1.308 V peak at ff_cold, row lo_output_stress).
 
 Bias settling and skew
   With 2.4 pF and 21 to 31 kOhm of input bias network, skew at sf_cold was still drifting
-  after 20 ns. The coupling capacitor is now 0.86 pF with 6.3 kOhm. A driver p/n ratio
-  unlike the input stage's gave 6 to 7.6 ps of skew; both now use 2.25.
+  after 20 ns; the first cut used 0.86 pF with 6.3 kOhm. With the split bias LOA and LOB
+  cross at 75 % of VDD at ff_cold, so both are high for about 30 ps, which the core
+  tolerates (conversion gain and LO feedthrough rows).
 
 VB bias
 -------
@@ -136,18 +156,29 @@ Amplifier phase margin
   zero resistor near 1/gm5 give 87 to 99 degrees over corners.
 
 Follower gate window
-  The follower's gate sits 0.02 to 0.14 V above VSS against the 0.15 V window. At
-  VB = 0.44 V a PMOS follower at 1.5 mA needs V_SG close to VB, and each doubling of its
-  width gains only 25 to 30 mV (6000 um is used). A resistor lift of the follower's
-  source would carry the switching load current and needs a bleed several times that
-  current. Open, listed.
+  The first cut's follower gate sat 0.02 to 0.14 V above VSS against the 0.15 V window:
+  at VB = 0.44 V a PMOS follower at 1.5 mA needs V_SG close to VB, and each doubling of
+  its width gains only 25 to 30 mV. The follower is now a flipped-voltage follower: the
+  6000 um PMOS runs at a fixed 12.5 uA, set by a sink at its drain, and a 1000 um /
+  0.26 um NMOS shunt on VB, driven from that drain, sinks the rest. The window is 0.18
+  to 0.29 V stopped and running at the CI corners (vb_bias_block). A long-L shunt
+  (800 um / 1 um) loaded the drain with 4.4 pF against 0.6 pF; a 6 pF cmim from the drain
+  to VB compensates the inner loop (86 to 107 degrees, double injection; a single
+  voltage injection read 43 degrees because both sides of that break are high
+  impedance).
 
 Start-up overshoot
-  VB overshoots its windowed final value by 20 to 43 % after a 100 ns VDD ramp. While
-  the source current charges the 54 pF reservoir, the follower gate runs up to about
-  0.27 V and the Miller capacitor turns the second stage on. Tried: an RC soft start of
-  the reference, a slow start of the second-stage load, a released NMOS hold on the
-  follower gate, and a faster first stage with a clamp. Open, listed.
+  The first cut's VB overshot its windowed final value by 16.5 % (tt) to 23.8 % (ff_cold)
+  after a 100 ns VDD ramp, while the amplifier slewed the follower gate down. Tried
+  then: an RC soft start of the reference, a slow start of the second-stage load, a
+  released NMOS hold on the follower gate, and a faster first stage with a clamp. Now a
+  power-on RC of about 300 ns, squared by two inverters, holds the follower gate at VSS.
+  An unsquared slow release wound up the amplifier (18 % at tt); the squared one gives
+  14.5 to 14.8 % at tt, because after the release the amplifier slews the follower gate
+  at about 2 mV/ns while VB can rise only about 1 mV/ns (the shunt's gate node must first
+  discharge 6.6 pF with 12.5 uA), so the gate runs about 0.1 V past its final value.
+  Open, listed. The hold is a pulse from the supply ramp, so with a 1 us ramp it hardly
+  holds (crossings).
 
 Reservoir short at the wcs corner
   Four 95 um cmim plates gave 48.8 pF at cap_wcs. They are now 100 um.

@@ -3,10 +3,24 @@ Design review
 
 The plan was reviewed before any design work by readers who saw only the requirements
 and the plan, and each finding was worked as a concrete failing case (R1 to R15). A
-second reading of the plan and the specification added five cases (C1 to C5); nothing
-was simulated for them beforehand. Each row names the test or run that covers it and
-its result. "Run" is the sign-off run of 2026-12-24 named in the README, section Results, whose figures
-are in build/signoff/ebemix/spec/values.csv after `make test`.
+second reading of the plan and the specification added five cases (C1 to C5), and a
+reading after the first cut added S1 to S5. The gate switch was then changed, and the
+changed plan was read twice by a reader who saw only the specification, the plan and the
+change: the first reading (T1 to T8) covered a follower edge assist, which scratch runs
+and T1 showed cannot work at ss_cold, and the second (U1 to U9) covered the kicked
+pull-up that was built. The second reading started before the change was committed and
+its findings were taken in afterwards. The readers ran no circuit simulator; their
+arithmetic scripts are not part of the project. W1 to W5 are cases from the work order
+that followed the first cut.
+
+Each row names the test or run that covers it and its result. "Run" is the sign-off run
+named in the README, section Results, whose figures are in
+build/signoff/ebemix/spec/values.csv after `make test`; "sim" figures come from
+`signoff sim signoff/ebemix.toml BENCH --corner CORNER` on the same commit, and scratch
+runs are plain ngspice decks on copies of the cells, outside the project.
+
+First round and the second reading of the plan
+-----------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -22,13 +36,12 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - serious
      - A plain inverter's PMOS pull-up from VB has about 0.13 V of overdrive, so the
        gate never reaches VTN within a half period.
-     - The pull-up is an NMOS pass device from VB whose gate an edge pulse kicks about
-       0.9 V above VB (README, "The gate node").
+     - The pull-up's gate is kicked below VSS at each rising edge and then rests at
+       VSS, so it is strong for the edge and weak for the hold (README, "The gate
+       node"). The first cut's NMOS pass kicked above VDD is gone (S3).
      - switching bench at every corner: gate_rise_ps, gate_fall_ps, rows gate_rise
        and gate_fall
-     - The gates switch and the conversion gain meets its limit, but the gate stops
-       short of VB - 10 mV (rise counted as the whole 625 ps) and falls in about
-       170 ps at tt. Both rows are pending.
+     - RUN_R1
    * - R2
      - serious
      - One R·C at the gate costs at least 7.6 dB of coupling plus switching, and the
@@ -45,8 +58,7 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - cmim-coupled buffer inputs biased from VGB.
      - if_buffer_block at every corner, row if_buffer_source_headroom; vb_bias_block
        prints every bias source's V_SD
-     - Met at every corner: at least 0.39 V in the IF buffer and 0.55 V on the VB source
-       (ss_cold).
+     - RUN_R3
    * - R4
      - serious
      - At ss_cold the amplifier's inputs sit near 0.33 V, below an NMOS pair's range,
@@ -54,16 +66,14 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - PMOS pair in weak inversion in its own n-well on the tail.
      - vb_bias_block prints amp_in_cm_v and amp_tail_vsd_v at every corner; row
        amplifier_tail_headroom
-     - Tail V_SD is 0.14 V at ss_cold against the 0.15 V that every current source is
-       held to; pending.
+     - RUN_R4
    * - R5
      - serious
      - The switched load leaves a sawtooth on VB, so a raw ±1 % settle never ends.
      - VB is its 10 ns windowed mean in the settle figure; C_res is 54 pF.
      - startup prints vb_ripple_mv beside vb_settle_ns; vbloop runs with the final
        reservoir
-     - Raw ripple 5.5 to 6.3 mV peak to peak; the windowed settle meets its limit,
-       460 ns at worst (ss_cold).
+     - RUN_R5
    * - R6
      - serious
      - The PMOS follower only sinks; with the LO stopped it carries all of I_S and its
@@ -71,50 +81,45 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - I_S = 1.5 mA; follower 6000 um wide in weak inversion.
      - vbloop includes the LO-stopped state; vb_bias_block runs the LO stopped and
        then started; rows follower_gate_window_stopped and _running
-     - The loop is stable in every state, but the follower gate sits 0.02 to 0.14 V
-       above VSS (C2), 0.05 to 0.13 V in the run; pending.
+     - RUN_R6
    * - R7
      - serious
      - At start-up VB overshoots towards its free level while the amplifier slews.
      - Faster first stage, a clamp into the first stage; design PM near 90 degrees.
      - startup at every corner
-     - Overshoot 8.1 to 23.8 % against 10 % (16.5 % at tt); five changes tried
-       (design notes); pending.
+     - RUN_R7
    * - R8
      - minor
      - The replica stage adds loop gain, which can push crossover past the VB pole.
      - Crossover kept below 10 MHz and the VB pole above 3 × crossover.
      - vbloop at every corner and LO state
-     - Phase margin 86.0 to 89.1 degrees over the corners and LO states.
+     - RUN_R8
    * - R9
      - minor
      - During each edge both devices of a side are partly off, a 1.6 GHz common-mode
        current that a differential capacitor does not filter.
      - Common-mode cmim on IFPC and IFNC.
      - conv and loft
-     - Covered by the conv and loft rows, both met.
+     - RUN_R9
    * - R10
      - serious
      - The supply reaches the gain through VB, the quad's drains and the LO timing;
        together -35 to -38 dBc against 40 dB.
      - Three-path budget, L of 0.26 um, LO chain delay budget, AM and PM parts printed.
      - ripple at every corner; lo_buffer_block rows lo_delay_slow and lo_delay_supply
-     - Not met: 25.2 dB at ss_cold, 31.9 dB at tt, with AM and PM of similar size.
-       A fourth path was found in the core: the edge pulse's timing moves with VDD,
-       and the held RF sample makes the gain follow it. Three attempts recorded in the
-       design notes; pending.
+     - RUN_R10
    * - R11
      - minor
      - With L = 0.13 um the LO feedthrough reaches 6 to 12 mV over 16 seeds.
      - L of 0.26 um at the same W/L.
      - loft, 16 seeds at every corner
-     - Met (README table).
+     - RUN_R11
    * - R12
      - minor
      - The replica's mismatch moves all four devices' current.
      - Replica equal to one core device.
      - conv on 16 seeds at ss_hot, outside CI
-     - Not run yet; part of the crossings, listed in signoff/pending.
+     - RUN_R12
    * - R13
      - serious
      - A model with constant g1 and g3 misses the gate sweeping through weak
@@ -133,12 +138,8 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - minor
      - CI time estimated at 13 to 25 minutes with schematics.
      - Steady-state benches start from the operating point; wall times recorded.
-     - the run's log
-     - Wall times at tt in the run, one ngspice thread each with the benches sharing
-       8 cores, from the times of each deck and its log: conv 2.5 min, loft 1.7 min a
-       seed, ripple 3.0 min, startup 12.2 min, switching 2.4 min, vb_bias_block
-       1.3 min, vbloop 1.1 min, the other benches under 10 s. The specification
-       checks took 1828 s.
+     - the CI log
+     - RUN_R15
    * - C1
      - serious
      - A start-up that ends in a wrong steady state (VB held 100 mV low) passes all
@@ -146,7 +147,7 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - startup also runs from the operating point and compares the ramped run's end
        with it.
      - rows startup_reaches_steady_vb (1 %) and startup_reaches_steady_if (1 dB)
-     - Met in the run (0.52 % and 0.07 dB at worst); the measurement is tested with a start-up that ends 100 mV low.
+     - RUN_C1
    * - C2
      - serious
      - The PMOS follower on VB has no gate headroom, least at fs and cold.
@@ -156,7 +157,7 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - vb_bias_block at every CI corner (fs and sf belong to the crossings, not run
        yet); rows
        follower_gate_window_stopped and _running
-     - Still open: 0.05 to 0.13 V against 0.15 V; pending.
+     - RUN_C2
    * - C3
      - serious
      - A constant RF coupling k_c ignores the coupling capacitor's reset in each LO
@@ -170,15 +171,284 @@ are in build/signoff/ebemix/spec/values.csv after `make test`.
      - serious
      - LO inverters in a plain row leave a systematic LO feedthrough under a linear
        process gradient.
-     - The core's layout will split each inverter in two halves placed 1 2 3 4 4 3 2 1
-       with dummies at the ends, and the rppd loads ABBA.
-     - the core's layout and its extracted loft run
-     - Not built yet; listed in signoff/pending with the rule.
+     - The quad's layout splits each transconductor and each LO inverter in two halves
+       placed 1 2 4 3 3 4 2 1 (S5) with dummies at the ends, and the rppd loads ABBA.
+     - the quad's DRC and LVS; loft on 16 seeds on the extracted quad
+     - RUN_C4
    * - C5
      - serious
      - The kit's DRC can report LU.b as run while checking only part of each N+ area.
-     - The specification's own LU.b and wide-metal spacing measurement will be a
-       script run on the core's layout, tested with one planted violation of each
-       rule.
-     - the script, once the layout exists
-     - Not built yet; listed in signoff/pending.
+     - layout/check_rules.py measures LU.b and the wide-metal spacing on the quad's
+       GDS in `make test`; its tests draw one breaking and one clean case per rule.
+     - `make rules`; tests/test_layout_rules.py
+     - No violation on the quad; the tests pass, each breaking case caught.
+
+Second round, after the first cut
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - S1
+     - serious
+     - The sideband budget gave three paths 50 dB each, but there are four (release AM, VB
+       AM, DIBL AM, LO PM), and AM paths add linearly; the LO chain moved about 13 ps at
+       ss_cold.
+     - AM and PM each at least 44 dB at every CI corner. The gate switch now takes its
+       edges from LOA and LOB through one kick driver, the LO buffer's gates are biased
+       apart (delay shift 6.1 to 2.5 ps at ss_cold), and the VB follower is a flipped-
+       voltage follower with more supply rejection.
+     - ripple at every corner with its AM and PM parts; switching prints edge_shift_ps,
+       release_shift_ps and plateau_shift_mv
+     - See RUN_SIDEBANDS. Pending with its best figure.
+   * - S2
+     - serious
+     - A kick decaying through an RC to the pass device's threshold is not supply-
+       independent, because its amplitude scales with VDD.
+     - Not fixed. The kicked pull-up's release follows the kick's decay, whose amplitude
+       follows VDD; a kick rail that does not follow VDD was not found within the supply
+       (design notes, Supply sidebands with the kicked pull-up).
+     - switching bench, release_shift_ps and plateau_shift_mv at every corner
+     - RUN_SHIFTS
+   * - S3
+     - serious
+     - With every thin-oxide gate held to 1.32 V, an NMOS pass from VB has 0.06 V of
+       overdrive at ss_cold.
+     - PMOS pull-up on VB with its gate kicked below VSS; K touches only a poly gate, a
+       cmim plate and an rppd body. Rows device_oxide_rating, nplus_junction_rating and
+       pplus_junction_rating over a running LO cycle.
+     - switching bench at every CI corner (benches/ratings.py, every sg13_lv device of the
+       core, schematic or extracted)
+     - RUN_RATINGS
+   * - S4
+     - serious
+     - The start-up slew is the first stage's 12 uA into 8.4 pF against VB charging at 28
+       mV/ns; at fs_cold the follower gate would sit below VSS.
+     - Flipped-voltage follower (the PMOS follower at a fixed 12.5 uA, a 1000 um NMOS shunt
+       driven from its drain) and a power-on hold of the follower gate.
+     - vb_bias_block and startup at every CI corner; rows follower_gate_window_stopped and
+       _running, vb_startup_overshoot
+     - RUN_STARTUP
+   * - S5
+     - moderate
+     - A drawn quad split from the coupling cmims leaves the gate routes unextracted; the
+       order 1 2 3 4 4 3 2 1 leaves a quadratic residue of 16.
+     - The coupling and kick cmims are inside the drawn quad; each device is split in
+       halves placed 1 2 4 3 3 4 2 1 with dummies at both row ends.
+     - signoff run of the quad configuration (DRC, LVS, quad_gate_balance); every locked
+       row on the extracted quad; loft on 16 seeds extracted
+     - RUN_QUAD
+
+First reading of the gate-switch change (follower edge assist)
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - T1
+     - serious
+     - A follower rail VF = VB + V_GS cannot be built at 1.08 V: both terms follow VTN and
+       VF reaches about 1.33 V at ss_cold.
+     - The follower edge assist was dropped before it was built. A scratch run had already
+       shown the gate stopping at 0.45 V against VB = 0.527 V at ss_cold (design notes).
+     - scratch conv at ss_cold with a diode-generated VF
+     - Confirmed (0.0 to 0.8 dB at ss_cold); the kicked pull-up replaced it.
+   * - T2
+     - serious
+     - A source follower cannot meet the 200 ps edge and the hold impedance together, since
+       it still conducts at G = VB.
+     - Follower dropped (T1).
+     - none needed
+     - Not applicable to the built circuit.
+   * - T3
+     - serious
+     - The PM budget is not closed: the LO chain alone moves 6.5 ps at ss_cold, and an
+       alpha-power stage still moves about 2.2 ps at 60 ps of delay.
+     - LO buffer with separately biased NMOS and PMOS gates in both stages: 58.8 ps and
+       2.51 ps per 20 mV at ss_cold.
+     - lo_buffer_block at every CI corner; rows lo_delay_slow, lo_delay_supply,
+       lo_delay_supply_corners
+     - RUN_LOBUF
+   * - T4
+     - moderate
+     - The AM part at ss_cold was not closed and vb_bias had no rejection target at 10 MHz.
+     - vb_bias_block prints vb_ripple_10meg_mv; the flipped-voltage follower lowers VB's
+       tone.
+     - vb_bias_block and ripple at every CI corner
+     - RUN_AM
+   * - T5
+     - moderate
+     - A follower per gate adds an LO feedthrough term from its own VT.
+     - Follower dropped (T1).
+     - loft on 16 seeds
+     - RUN_LOFT
+   * - T6
+     - moderate
+     - The flipped-voltage follower adds an inner loop that a break at the amplifier input
+       does not show; its extra gate window is only about 107 mV at -40 C.
+     - A second break at the follower's drain and the shunt gate (double injection), row
+       vb_inner_phase_margin; a 6 pF cmim compensates the inner loop.
+     - vbloop at every CI corner; vb_bias_block at fs and sf cold in the crossings
+     - RUN_INNER
+   * - T7
+     - moderate
+     - The F drivers' load on a diode-shunt VF changes between LO running and stopped.
+     - Follower dropped (T1).
+     - none needed
+     - Not applicable to the built circuit.
+   * - T8
+     - minor
+     - At ff_cold the ripple bench peaks VDD at 1.34 V, so a device with its gate at VDD
+       and its drain at 0 sees more than 1.32 V.
+     - The rating rows are taken in the switching bench, at the corner's steady VDD, with
+       the LO running; the LO buffer's outputs no longer overshoot VDD.
+     - switching bench (device_oxide_rating); lo_buffer_block stress_v (row
+       lo_output_stress)
+     - RUN_STRESS
+
+Second reading of the gate-switch change (kicked pull-up)
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - U1
+     - serious
+     - At fs_cold the kicked pull-up is strong only while K < -0.175 V, so G may stop short
+       of VB.
+     - Checked before building: the whole mixer converts at fs_cold.
+     - scratch conv at fs_cold; switching and conv at fs_cold in the crossings
+     - 12.3 dB at fs_cold (scratch run of the schematic); crossings RUN_CROSS
+   * - U2
+     - serious
+     - The on-level is what the strong phase leaves, follows VDD, and the replica does not
+       see it.
+     - Not fixed: the replica's gate sits at VB while the core's plateau is set by the
+       kick, and the plateau moves with VDD at ss_cold. A fifth kicked gate for the replica
+       was not built. The quad's V_DS and the plateau are printed.
+     - switching prints plateau_mv and plateau_shift_mv at every corner; conv at every
+       corner
+     - RUN_PLATEAU
+   * - U3
+     - serious
+     - A self-biased inverter at its trip point has V_GSn + V_SGp = VDD, below VTN +
+       abs(VTP) at ss_cold.
+     - The NMOS and PMOS gates of both LO stages are coupled and biased apart (see T3).
+     - lo_buffer_block
+     - See T3.
+   * - U4
+     - serious
+     - The flipped-voltage follower's inner loop has no stability requirement (7 to 19
+       degrees estimated with the LO stopped).
+     - Inner-loop break and row vb_inner_phase_margin (see T6).
+     - vbloop at every CI corner
+     - See T6.
+   * - U5
+     - moderate
+     - An 8 um pull-down needs 110 to 216 ps to bring the gate to 50 mV at ss_cold.
+     - Not changed: the fall is slowed mostly by the opposite gate kicking the shared RF
+       pin; a doubled pull-down gave 128 ps at tt in the first cut for 0.35 dB of gain.
+     - switching, row gate_fall
+     - RUN_FALL
+   * - U6
+     - moderate
+     - At sf_hot the hold is too strong (V_SG = VB against a low abs(VTP)), x below 2.5,
+       and the off-half leak is large.
+     - Not fixed: two rest levels for K were tried (design notes, Hold too strong at
+       sf_hot).
+     - conv at sf_hot in the crossings
+     - RUN_SFHOT
+   * - U7
+     - moderate
+     - The gate node is nearer 0.8 pF, so the coupling ratio is below 0.8 and VB's load and
+       droop are larger.
+     - 0.72 pF coupling capacitors; the VB source is 2.25 mA, 1.64 times the worst measured
+       load (1.35 mA at ss_cold).
+     - gainterms (row gate_coupling) and vbloop load_ma at every CI corner
+     - RUN_COUPLING
+   * - U8
+     - moderate
+     - LOA reaches 1.335 V at ff_cold, above the 1.32 V rating of the core's gates.
+     - The LO buffer's outputs stay inside the rails (stress_v 1.308 V at ff_cold).
+     - lo_buffer_block (row lo_output_stress); switching (row device_oxide_rating)
+     - RUN_STRESS
+   * - U9
+     - minor
+     - The flipped-voltage follower's extra window is 0.107 V at -40 C.
+     - Window measured instead of estimated.
+     - vb_bias_block at every CI corner, fs and sf cold in the crossings
+     - RUN_WINDOW
+
+Cases from the work order after the first cut
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - W1
+     - serious
+     - The gain follows the release instant of the strong pull-up, and its supply shift was
+       not printed.
+     - The switching bench prints the release instant's and the plateau's shift for 20 mV
+       of VDD at every corner, and the mean gate-edge shift.
+     - switching at every CI corner
+     - RUN_SHIFTS
+   * - W2
+     - serious
+     - The replica sat at 0.35 mA while each core device ran at about 0.26 mA, because only
+       the core's gates carried the pass device's injection.
+     - Not matched: with the kicked pull-up the core's plateau sits above VB at most
+       corners (plateau_mv) and the replica still sees VB. Matching it needs a replica gate
+       with its own kick, not built.
+     - switching plateau_mv; conv
+     - RUN_PLATEAU
+   * - W3
+     - minor
+     - The replica and the switching bench typed the core's device size by hand.
+     - signoff wants each cell's schematic whole, so a shared subcircuit cannot cross
+       cells; a unit test keeps the three device lines equal.
+     - tests/test_cells.py
+     - Passes.
+   * - W4
+     - minor
+     - CI took 1828 s of spec checks, with startup at about 12 minutes a corner.
+     - startup steps at 5 ps with a 10 ps maximum (6.2 minutes at tt); switching and ripple
+       as before.
+     - the CI log
+     - RUN_CI
+   * - W5
+     - serious
+     - The planted faults were not written.
+     - A Miller-compensation slip (the 12 pF capacitor drawn 30 um square) and a wiring
+       slip in the quad's layout script (M4's drains to IFNC), each a patch applied to a
+       copy.
+     - the faults checks of the two configurations
+     - RUN_FAULTS

@@ -10,30 +10,34 @@ transconductor's gate between ground and a bias rail VB, and the RF is AC-couple
 the same gates. The gain follows VB, so VB comes from a replica loop referenced to a
 bench current, and its supply rejection sets the sidebands around the IF.
 
-Everything is hand-written SPICE on sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. No
-block is drawn yet, so every figure below comes from the schematic, with estimated wire
-capacitance inside the blocks.
+Every block is hand-written SPICE on sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. The
+quad (the transconductors, their LO inverters, the RF coupling capacitors and the loads)
+is drawn with the PDK's PCells by layout/quad.py, and every mixer bench simulates its
+extraction. The other blocks are schematics with estimated wire capacitance.
 
 ## Block diagram
 
 ```
  LOP,LON ──► lo_buffer ──LOA,LOB (0..VDD)──► ┌───────────── core ─────────────┐
- (100 Ω diff,   self-biased inverters         │ 2 edge-pulse generators        │
-  0 dBm)                                      │ 4 LO inverters on VB, each a   │
-                                              │   pulsed NMOS pass pull-up     │
- RFP,RFN ──(pins)──────────────────────────►  │ cmim RF coupling → G1..G4      │─IFPC,IFNC─► if_buffer ─► IFP,IFN
- (100 Ω diff, -40 dBm)                        │ M1..M4 NMOS, rppd loads, IF    │ cmim-coupled   (1 pF diff load)
-                                              │ pole                           │ PMOS followers
+ (100 Ω diff,   self-biased inverters         │ 2 kick drivers (KA, KB)        │
+  0 dBm)                                      │ ┌──────── quad (drawn) ──────┐ │
+                                              │ │ 4 LO inverters on VB, each │ │
+ RFP,RFN ──(pins)──────────────────────────►  │ │  pull-up kicked below VSS  │ │─IFPC,IFNC─► if_buffer ─► IFP,IFN
+ (100 Ω diff, -40 dBm)                        │ │ cmim RF coupling → G1..G4  │ │ cmim-coupled   (1 pF diff load)
+                                              │ │ M1..M4 NMOS, rppd loads    │ │ PMOS followers
+                                              │ └────────────────────────────┘ │
+                                              │ IF pole capacitors             │
                                               └──────────────▲─────────────────┘   ▲ VGB, PBIAS
  IREF (50 µA) ─► vb_bias: mirrors + trim, replica, two-stage Miller ──VB────────────┘
- TRIM2..0 (100)          amp, PMOS source follower, cmim reservoir on VB
+ TRIM2..0 (100)          amp, flipped-voltage follower, cmim reservoir on VB
 ```
 
 | block | file | what it does |
 |---|---|---|
-| lo_buffer | cells/lo_buffer.sp | per phase a cmim-coupled inverter self-biased by an rppd, a driver, and a weak latch between the phases |
-| core | cells/core.sp | edge pulses, four LO inverters on VB, RF coupling, transconductor quad, loads and IF pole |
-| vb_bias | cells/vb_bias.sp | IREF mirrors with the trim, replica transconductor, two-stage Miller amplifier, PMOS follower on VB, 54 pF reservoir, PBIAS and VGB |
+| lo_buffer | cells/lo_buffer.sp | per phase an input stage and a driver, each with its NMOS and PMOS gates coupled and biased apart, the input NMOS self-biased from its output by an rppd |
+| core | cells/core.sp | the two kick drivers and the IF pole capacitors around the quad (schematic parent, included by every deck) |
+| quad | cells/quad.sp, layout/quad.py | four LO inverters on VB with kicked pull-ups, RF coupling, transconductors M1..M4 and rppd loads; the drawn leaf cell |
+| vb_bias | cells/vb_bias.sp | IREF mirrors with the trim, replica transconductor, two-stage Miller amplifier, flipped-voltage follower on VB (a 12.5 uA PMOS follower and an NMOS shunt), power-on hold of the follower gate, 54 pF reservoir, PBIAS and VGB |
 | if_buffer | cells/if_buffer.sp | cmim-coupled PMOS source followers biased from VGB |
 | ebemix | cells/ebemix.sp | top level, instances only |
 
@@ -78,31 +82,32 @@ built yet.
 
 ## The gate node
 
-A plain inverter with its pull-up on VB cannot charge the 0.75 pF gate node in time,
-because its PMOS has only VB - abs(VTP) of overdrive. Each LO inverter here pulls its
-gate up through an NMOS pass device from VB. An edge pulse, about 100 ps long at tt and
-made from the opposite LO phase and a four-inverter delay, kicks the pass device's gate
-about 0.9 V above VB through a cmim, so the gate node charges with close to 1 V of drive.
-After the pulse, a weak long-L NMOS holds the gate at VB's DC level, so the RF couples
-onto the gate through its 0.6 pF capacitor for the rest of the on half. The pulse's kick
-node is restored towards VB in every off half by a small NMOS switch.
-
-The edges are not yet where the gate-node budget wants them. In the run the gate
-plateau sits 15 to 22 mV below VB, from the pass device's charge injection, so the rise
-measured to within 10 mV of VB never ends inside the half period (621 to 627 ps against
-200 ps); the fall takes 114 to 278 ps against 100 ps, because the opposite gate's rise
-kicks the shared RF pin through its coupling capacitor. Both rows stand in
-signoff/pending; the conversion gain meets its limit at every corner with these edges.
+A plain inverter with its pull-up on VB cannot charge the 0.9 pF gate node in time,
+because its PMOS has only VB - abs(VTP) of overdrive, and at ss_cold none at all. Each LO
+inverter in the quad is still the published one, an NMOS pull-down and a PMOS pull-up
+from VB with its n-well on VB, but the pull-up's gate is a node K of its own instead of
+the LO. A kick driver, an inverter from the opposite LO phase, falls at the start of each
+on half and kicks K to between -0.5 and -0.8 V through a 0.38 pF cmim, so the pull-up
+charges the gate with 0.9 to 1.2 V of V_SG. K decays back to VSS through a 0.3 kOhm rppd
+within 100 to 150 ps, and from then on the pull-up is the weak inverter PMOS (V_SG = VB)
+that holds the gate near VB while the RF couples onto it through its 0.72 pF capacitor.
+K may go below VSS because it touches only a poly gate, a cmim plate and an rppd body.
+The largest gate voltage of any core device stays within the 1.32 V that the supply can
+reach (rows device_oxide_rating, nplus_junction_rating and pplus_junction_rating).
 
 This is a change from the published circuit (Design and Simulation of CMOS Active
-Mixers, chapter 5), whose LO inverters are plain. The pass device's gate rises above
-VDD during each pulse, to about 1.5 V at tt, which a reliability review of the thin
-oxide must still accept.
+Mixers, chapter 5), whose LO inverters drive their pull-ups from the LO. Two more
+changes follow from it. The kick's amplitude follows VDD, so the instant at which the
+pull-up turns weak and the level it leaves on the gate move with the supply; at ss_cold,
+where the weak pull-up cannot finish the charge, that is the main sideband path after
+the LO buffer (doc/design_notes.rst, "Supply sidebands with the kicked pull-up"). And
+the replica in vb_bias sees VB on its gate, while the core's gates settle a few mV away
+from it (switching bench, plateau_mv).
 
 ## Set-up
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with
-NumPy and pytest, and signoff, the sign-off command installed on the design machines.
+The project needs ngspice 45 and KLayout with the IHP SG13G2 PDK under `PDK_ROOT`,
+Python 3 with NumPy, pytest and the klayout module, and signoff, the sign-off command installed on the design machines.
 signoff runs the benches at every corner and holds each figure to the specification.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failure stands in signoff/pending.
@@ -110,7 +115,9 @@ that every failure stands in signoff/pending.
 | command | what it does |
 |---|---|
 | `make` | runs every bench of the mixer at tt and prints its figures |
-| `make test` | CI: `signoff run` on every configuration in signoff/, then the unit tests |
+| `make test` | CI: the quad's GDS and its two-rule check, `signoff run` on every configuration in signoff/, then the unit tests |
+| `make crossings` | the crossings, once outside CI (doc/crossings.rst) |
+| `make picture` | doc/quad_layout.png from the GDS |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -126,17 +133,28 @@ tones are harmonics of 100 MHz, so a window of whole 10 ns periods gives exact D
 | conv | benches/conv.sp | conversion gain over the last 40 ns of 240 ns, supply power |
 | loft | benches/loft.sp | LO feedthrough, RF source at zero, last 20 ns of 160 ns |
 | ripple | benches/ripple.sp | sideband rejection for 20 mV at 10 MHz on VDD, with its AM and PM parts |
-| vbloop | benches/vbloop.sp | VB loop phase margin, LO frozen in each state and stopped |
+| vbloop | benches/vbloop.sp | VB loop phase margin, LO frozen in each state and stopped, and the follower's inner loop |
 | startup | benches/startup.sp | VB and IF settling after a 100 ns VDD ramp, against a run started in steady state |
 | noise | benches/noise.sp | DSB noise figure, an estimate from .noise with the quad frozen in each state |
 | gainterms | benches/gainterms.sp | gain budget terms with the quad frozen |
-| switching | benches/switching.sp | switching term from the running gates, gate rise and fall |
+| switching | benches/switching.sp | switching term from the running gates, gate rise and fall, their shifts for 20 mV more VDD, and the core's device ratings |
+| quad | benches/quad.sp | RF to gate coupling of the drawn quad, its four gates' spread (signoff/quad.toml) |
 | *_block | benches/blocks/*.sp | each block alone with its neighbours' loads |
 
 benches/measure.py turns the waveforms that the decks write into figures, and
-tests/test_measure.py checks it on signals with known answers.
+benches/ratings.py rates every transistor of the core from the switching bench's node
+voltages and the netlists of the run, schematic or extracted. tests/ checks both on
+signals with known answers. layout/check_rules.py is the specification's own check of
+LU.b and the wide-metal spacing on the quad's GDS, tested on small drawn cases that
+tests/cases/make_cases.py builds; the PDK's DRC deck runs the same rules in signoff.
+
+The planted faults are patches that signoff applies to a copy of the project:
+tests/faults/miller_compensation.patch (fails vb_phase_margin) and
+tests/faults/quad_wiring.patch (fails the quad's LVS).
 
 ## Documents
 
 doc/design_review.rst holds the design review's findings and what covers each.
 doc/design_notes.rst records each design failure met so far, with its cause and fix.
+doc/crossings.rst records the crossings run. doc/quad_layout.png shows the drawn quad
+(drawn by doc/quad_layout.py).
