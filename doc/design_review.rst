@@ -41,7 +41,9 @@ First round and the second reading of the plan
        node"). The first cut's NMOS pass kicked above VDD is gone (S3).
      - switching bench at every corner: gate_rise_ps, gate_fall_ps, rows gate_rise
        and gate_fall
-     - RUN_R1
+     - Sim at every CI corner (README, Results): the gates switch and the conversion gain
+       is 8.46 to 12.04 dB; the gate reaches VB - 10 mV in 125 ps at ff_cold but 266 to 635
+       ps elsewhere, and falls in 144 to 378 ps. Rows gate_rise and gate_fall pending.
    * - R2
      - serious
      - One R·C at the gate costs at least 7.6 dB of coupling plus switching, and the
@@ -58,7 +60,8 @@ First round and the second reading of the plan
      - cmim-coupled buffer inputs biased from VGB.
      - if_buffer_block at every corner, row if_buffer_source_headroom; vb_bias_block
        prints every bias source's V_SD
-     - RUN_R3
+     - Sim at every CI corner (README, Results): at least 0.386 V in the IF buffer
+       (ss_cold) and 0.553 V on the VB source (ss_cold). Met.
    * - R4
      - serious
      - At ss_cold the amplifier's inputs sit near 0.33 V, below an NMOS pair's range,
@@ -66,14 +69,16 @@ First round and the second reading of the plan
      - PMOS pair in weak inversion in its own n-well on the tail.
      - vb_bias_block prints amp_in_cm_v and amp_tail_vsd_v at every corner; row
        amplifier_tail_headroom
-     - RUN_R4
+     - Sim at every CI corner (README, Results): tail V_SD 0.179 V at ss_cold with the 40
+       um pair, met; 0.115 V at the ss_cold_bcs crossing (doc/crossings.rst), listed.
    * - R5
      - serious
      - The switched load leaves a sawtooth on VB, so a raw ±1 % settle never ends.
      - VB is its 10 ns windowed mean in the settle figure; C_res is 54 pF.
      - startup prints vb_ripple_mv beside vb_settle_ns; vbloop runs with the final
        reservoir
-     - RUN_R5
+     - Sim at every CI corner (README, Results): raw ripple 5.6 to 10.1 mV peak to peak;
+       the windowed settle meets its limit, 900 ns at worst (ss_cold).
    * - R6
      - serious
      - The PMOS follower only sinks; with the LO stopped it carries all of I_S and its
@@ -81,45 +86,59 @@ First round and the second reading of the plan
      - I_S = 1.5 mA; follower 6000 um wide in weak inversion.
      - vbloop includes the LO-stopped state; vb_bias_block runs the LO stopped and
        then started; rows follower_gate_window_stopped and _running
-     - RUN_R6
+     - Sim at every CI corner (README, Results): the flipped-voltage follower holds its
+       gate 0.180 to 0.294 V above VSS, LO stopped and running; 0.136 V at the fs_cold
+       crossing, listed.
    * - R7
      - serious
      - At start-up VB overshoots towards its free level while the amplifier slews.
      - Faster first stage, a clamp into the first stage; design PM near 90 degrees.
      - startup at every corner
-     - RUN_R7
+     - Sim at every CI corner (README, Results): overshoot 7.8 to 21.7 % against 10 % (14.8
+       % at tt) with the power-on hold; seven changes recorded in the design notes;
+       pending.
    * - R8
      - minor
      - The replica stage adds loop gain, which can push crossover past the VB pole.
      - Crossover kept below 10 MHz and the VB pole above 3 × crossover.
      - vbloop at every corner and LO state
-     - RUN_R8
+     - Sim at every CI corner (README, Results): outer loop 58.5 to 69.4 degrees, inner
+       loop 71.8 to 93.5 degrees, over the corners and LO states.
    * - R9
      - minor
      - During each edge both devices of a side are partly off, a 1.6 GHz common-mode
        current that a differential capacitor does not filter.
      - Common-mode cmim on IFPC and IFNC.
      - conv and loft
-     - RUN_R9
+     - Sim at every CI corner (README, Results): covered by the conv and loft rows, both
+       met on the extracted quad.
    * - R10
      - serious
      - The supply reaches the gain through VB, the quad's drains and the LO timing;
        together -35 to -38 dBc against 40 dB.
-     - Three-path budget, L of 0.26 um, LO chain delay budget, AM and PM parts printed.
+     - Four-path budget (S1): VB, the quad's DIBL, the release instant and on-level of
+       the strong pull-up, and the LO timing; AM and PM each at least 44 dB. L of 0.26
+       um, LO chain delay budget, AM and PM parts printed, release and plateau shifts
+       printed by the switching bench.
      - ripple at every corner; lo_buffer_block rows lo_delay_slow and lo_delay_supply
-     - RUN_R10
+     - Sim at every CI corner (README, Results): 34.5 dB at ss_hot and 35.1 dB at ss_cold,
+       44.9 dB at tt and 45.7 dB at ff_cold. The AM part is at least 49.4 dB at every
+       corner; the PM part (35.4 to 48.1 dB) is what misses, from the kick and the LO chain
+       (S1, S2). Pending with its best figure.
    * - R11
      - minor
      - With L = 0.13 um the LO feedthrough reaches 6 to 12 mV over 16 seeds.
      - L of 0.26 um at the same W/L.
      - loft, 16 seeds at every corner
-     - RUN_R11
+     - Sim at every CI corner (README, Results): worst of 16 seeds 4.02 to 8.70 mV
+       (ss_cold), met.
    * - R12
      - minor
      - The replica's mismatch moves all four devices' current.
      - Replica equal to one core device.
      - conv on 16 seeds at ss_hot, outside CI
-     - RUN_R12
+     - conv on 16 seeds at ss_hot from crossings/ebemix.toml: 9.34 to 9.54 dB, sigma
+       0.043 dB (doc/crossings.rst). Met.
    * - R13
      - serious
      - A model with constant g1 and g3 misses the gate sweeping through weak
@@ -139,7 +158,9 @@ First round and the second reading of the plan
      - CI time estimated at 13 to 25 minutes with schematics.
      - Steady-state benches start from the operating point; wall times recorded.
      - the CI log
-     - RUN_R15
+     - Sim on 8 cores, one ngspice thread each, on the extracted quad: the 64 loft runs
+       took most of the 78 minutes; startup about 12 minutes a corner, switching about 12
+       minutes (two runs). The clean-clone CI run's time is in its log.
    * - C1
      - serious
      - A start-up that ends in a wrong steady state (VB held 100 mV low) passes all
@@ -147,7 +168,8 @@ First round and the second reading of the plan
      - startup also runs from the operating point and compares the ramped run's end
        with it.
      - rows startup_reaches_steady_vb (1 %) and startup_reaches_steady_if (1 dB)
-     - RUN_C1
+     - Sim at every CI corner (README, Results): 0.56 % and 0.10 dB at worst (ss_hot); the
+       measurement is tested with a start-up that ends 100 mV low.
    * - C2
      - serious
      - The PMOS follower on VB has no gate headroom, least at fs and cold.
@@ -157,7 +179,7 @@ First round and the second reading of the plan
      - vb_bias_block at every CI corner (fs and sf belong to the crossings, not run
        yet); rows
        follower_gate_window_stopped and _running
-     - RUN_C2
+     - See R6: met at the CI corners, 0.136 V at fs_cold, listed with the crossings.
    * - C3
      - serious
      - A constant RF coupling k_c ignores the coupling capacitor's reset in each LO
@@ -174,7 +196,8 @@ First round and the second reading of the plan
      - The quad's layout splits each transconductor and each LO inverter in two halves
        placed 1 2 4 3 3 4 2 1 (S5) with dummies at the ends, and the rppd loads ABBA.
      - the quad's DRC and LVS; loft on 16 seeds on the extracted quad
-     - RUN_C4
+     - The quad's DRC is clean and its LVS matches (signoff run of the quad configuration);
+       loft on 16 seeds on the extracted quad is 4.02 to 8.70 mV.
    * - C5
      - serious
      - The kit's DRC can report LU.b as run while checking only part of each N+ area.
@@ -207,7 +230,8 @@ Second round, after the first cut
        voltage follower with more supply rejection.
      - ripple at every corner with its AM and PM parts; switching prints edge_shift_ps,
        release_shift_ps and plateau_shift_mv
-     - See RUN_SIDEBANDS. Pending with its best figure.
+     - Sim at every CI corner (README, Results): 34.5 dB (ss_hot) to 45.7 dB; AM at least
+       49.4 dB, PM 35.4 to 48.1 dB. Pending with its best figure.
    * - S2
      - serious
      - A kick decaying through an RC to the pass device's threshold is not supply-
@@ -216,7 +240,9 @@ Second round, after the first cut
        follows VDD; a kick rail that does not follow VDD was not found within the supply
        (design notes, Supply sidebands with the kicked pull-up).
      - switching bench, release_shift_ps and plateau_shift_mv at every corner
-     - RUN_SHIFTS
+     - Sim at every CI corner (README, Results): mean edge shift -2.9 to -8.4 ps, release
+       -2.7 to -5.1 ps, plateau 0.0 to 13.5 mV for 20 mV; the slow corners miss the 2.5 ps
+       PM budget
    * - S3
      - serious
      - With every thin-oxide gate held to 1.32 V, an NMOS pass from VB has 0.06 V of
@@ -226,7 +252,8 @@ Second round, after the first cut
        pplus_junction_rating over a running LO cycle.
      - switching bench at every CI corner (benches/ratings.py, every sg13_lv device of the
        core, schematic or extracted)
-     - RUN_RATINGS
+     - Sim at every CI corner (README, Results): largest oxide voltage 1.308 V (ff_cold),
+       n+ at least -0.048 V, p+ at most 0.044 V over its n-well. Met.
    * - S4
      - serious
      - The start-up slew is the first stage's 12 uA into 8.4 pF against VB charging at 28
@@ -235,7 +262,7 @@ Second round, after the first cut
        driven from its drain) and a power-on hold of the follower gate.
      - vb_bias_block and startup at every CI corner; rows follower_gate_window_stopped and
        _running, vb_startup_overshoot
-     - RUN_STARTUP
+     - Sim at every CI corner (README, Results): window met (R6); overshoot pending (R7)
    * - S5
      - moderate
      - A drawn quad split from the coupling cmims leaves the gate routes unextracted; the
@@ -244,7 +271,8 @@ Second round, after the first cut
        halves placed 1 2 4 3 3 4 2 1 with dummies at both row ends.
      - signoff run of the quad configuration (DRC, LVS, quad_gate_balance); every locked
        row on the extracted quad; loft on 16 seeds extracted
-     - RUN_QUAD
+     - DRC clean, LVS matched, gate spread at most 0.03 dB; every locked row runs on the
+       extracted quad (README, Results)
 
 First reading of the gate-switch change (follower edge assist)
 --------------------------------------------------------------
@@ -282,20 +310,23 @@ First reading of the gate-switch change (follower edge assist)
        2.51 ps per 20 mV at ss_cold.
      - lo_buffer_block at every CI corner; rows lo_delay_slow, lo_delay_supply,
        lo_delay_supply_corners
-     - RUN_LOBUF
+     - Sim at every CI corner (README, Results): 58.5 ps at ss_hot and 62.0 ps at ss_cold
+       with the extracted core as load, 2.62 ps per 20 mV at ss_cold; both ss_cold rows
+       pending
    * - T4
      - moderate
      - The AM part at ss_cold was not closed and vb_bias had no rejection target at 10 MHz.
      - vb_bias_block prints vb_ripple_10meg_mv; the flipped-voltage follower lowers VB's
        tone.
      - vb_bias_block and ripple at every CI corner
-     - RUN_AM
+     - Sim at every CI corner (README, Results): VB tone 1.19 to 2.12 mV for 20 mV; AM part
+       at least 49.4 dB at every CI corner
    * - T5
      - moderate
      - A follower per gate adds an LO feedthrough term from its own VT.
      - Follower dropped (T1).
      - loft on 16 seeds
-     - RUN_LOFT
+     - Sim at every CI corner (README, Results): 4.02 to 8.70 mV
    * - T6
      - moderate
      - The flipped-voltage follower adds an inner loop that a break at the amplifier input
@@ -303,7 +334,8 @@ First reading of the gate-switch change (follower edge assist)
      - A second break at the follower's drain and the shunt gate (double injection), row
        vb_inner_phase_margin; a 6 pF cmim compensates the inner loop.
      - vbloop at every CI corner; vb_bias_block at fs and sf cold in the crossings
-     - RUN_INNER
+     - Sim at every CI corner (README, Results): inner loop 71.8 to 93.5 degrees; window
+       0.136 V at fs_cold (crossings), listed
    * - T7
      - moderate
      - The F drivers' load on a diode-shunt VF changes between LO running and stopped.
@@ -318,7 +350,8 @@ First reading of the gate-switch change (follower edge assist)
        the LO running; the LO buffer's outputs no longer overshoot VDD.
      - switching bench (device_oxide_rating); lo_buffer_block stress_v (row
        lo_output_stress)
-     - RUN_STRESS
+     - Sim at every CI corner (README, Results): oxide 1.308 V and LO output stress 1.308 V
+       at ff_cold, met
 
 Second reading of the gate-switch change (kicked pull-up)
 ---------------------------------------------------------
@@ -339,7 +372,8 @@ Second reading of the gate-switch change (kicked pull-up)
        of VB.
      - Checked before building: the whole mixer converts at fs_cold.
      - scratch conv at fs_cold; switching and conv at fs_cold in the crossings
-     - 12.3 dB at fs_cold (scratch run of the schematic); crossings RUN_CROSS
+     - 12.3 dB at fs_cold (scratch run of the schematic); 11.97 dB on the extracted quad
+       in the crossings (doc/crossings.rst)
    * - U2
      - serious
      - The on-level is what the strong phase leaves, follows VDD, and the replica does not
@@ -349,7 +383,9 @@ Second reading of the gate-switch change (kicked pull-up)
        was not built. The quad's V_DS and the plateau are printed.
      - switching prints plateau_mv and plateau_shift_mv at every corner; conv at every
        corner
-     - RUN_PLATEAU
+     - Sim at every CI corner (README, Results): plateau +2.1 mV at tt and +7.8 mV at
+       ff_cold, but -57 mV at ss_hot and -43 mV at ss_cold, moving 11.5 and 13.5 mV for 20
+       mV there
    * - U3
      - serious
      - A self-biased inverter at its trip point has V_GSn + V_SGp = VDD, below VTN +
@@ -370,7 +406,7 @@ Second reading of the gate-switch change (kicked pull-up)
      - Not changed: the fall is slowed mostly by the opposite gate kicking the shared RF
        pin; a doubled pull-down gave 128 ps at tt in the first cut for 0.35 dB of gain.
      - switching, row gate_fall
-     - RUN_FALL
+     - Sim at every CI corner (README, Results): 144 to 378 ps, pending
    * - U6
      - moderate
      - At sf_hot the hold is too strong (V_SG = VB against a low abs(VTP)), x below 2.5,
@@ -378,7 +414,8 @@ Second reading of the gate-switch change (kicked pull-up)
      - Not fixed: two rest levels for K were tried (design notes, Hold too strong at
        sf_hot).
      - conv at sf_hot in the crossings
-     - RUN_SFHOT
+     - 4.35 dB at sf_hot on the extracted quad (doc/crossings.rst); listed with the
+       crossings
    * - U7
      - moderate
      - The gate node is nearer 0.8 pF, so the coupling ratio is below 0.8 and VB's load and
@@ -386,19 +423,22 @@ Second reading of the gate-switch change (kicked pull-up)
      - 0.72 pF coupling capacitors; the VB source is 2.25 mA, 1.64 times the worst measured
        load (1.35 mA at ss_cold).
      - gainterms (row gate_coupling) and vbloop load_ma at every CI corner
-     - RUN_COUPLING
+     - Sim at every CI corner (README, Results): coupling -1.83 to -2.53 dB, pending; load
+       1.12 to 1.55 mA
    * - U8
      - moderate
      - LOA reaches 1.335 V at ff_cold, above the 1.32 V rating of the core's gates.
      - The LO buffer's outputs stay inside the rails (stress_v 1.308 V at ff_cold).
      - lo_buffer_block (row lo_output_stress); switching (row device_oxide_rating)
-     - RUN_STRESS
+     - Sim at every CI corner (README, Results): oxide 1.308 V and LO output stress 1.308 V
+       at ff_cold, met
    * - U9
      - minor
      - The flipped-voltage follower's extra window is 0.107 V at -40 C.
      - Window measured instead of estimated.
      - vb_bias_block at every CI corner, fs and sf cold in the crossings
-     - RUN_WINDOW
+     - Sim at every CI corner (README, Results): 0.180 to 0.294 V; 0.136 V at fs_cold,
+       listed
 
 Cases from the work order after the first cut
 ---------------------------------------------
@@ -420,7 +460,9 @@ Cases from the work order after the first cut
      - The switching bench prints the release instant's and the plateau's shift for 20 mV
        of VDD at every corner, and the mean gate-edge shift.
      - switching at every CI corner
-     - RUN_SHIFTS
+     - Sim at every CI corner (README, Results): mean edge shift -2.9 to -8.4 ps, release
+       -2.7 to -5.1 ps, plateau 0.0 to 13.5 mV for 20 mV; the slow corners miss the 2.5 ps
+       PM budget
    * - W2
      - serious
      - The replica sat at 0.35 mA while each core device ran at about 0.26 mA, because only
@@ -429,7 +471,9 @@ Cases from the work order after the first cut
        corners (plateau_mv) and the replica still sees VB. Matching it needs a replica gate
        with its own kick, not built.
      - switching plateau_mv; conv
-     - RUN_PLATEAU
+     - Sim at every CI corner (README, Results): plateau +2.1 mV at tt and +7.8 mV at
+       ff_cold, but -57 mV at ss_hot and -43 mV at ss_cold, moving 11.5 and 13.5 mV for 20
+       mV there
    * - W3
      - minor
      - The replica and the switching bench typed the core's device size by hand.
@@ -443,7 +487,9 @@ Cases from the work order after the first cut
      - startup steps at 5 ps with a 10 ps maximum (6.2 minutes at tt); switching and ripple
        as before.
      - the CI log
-     - RUN_CI
+     - Sim above: about 78 minutes of wall time on 8 cores with the extracted quad, the 64
+       loft runs about half of it. Over the 30 minute aim; the loft and startup decks are
+       the ones to shorten.
    * - W5
      - serious
      - The planted faults were not written.
@@ -451,4 +497,7 @@ Cases from the work order after the first cut
        slip in the quad's layout script (M4's drains to IFNC), each a patch applied to a
        copy.
      - the faults checks of the two configurations
-     - RUN_FAULTS
+     - The wiring fault was caught by the quad configuration's LVS (port IFPC lacks an NMOS
+       source or drain). The Miller slip gave -65.3 and -51.7 degrees at tt and ss_hot on a
+       patched copy, against 58.5 to 69.4 degrees clean; both are [[fault]] entries that
+       signoff plants in a copy.

@@ -45,40 +45,64 @@ Top ports, in this order: `ebemix VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM2 TRI
 
 ## Results
 
-Schematic simulation, every block as transistors. "Run" names the sign-off run of
-2026-12-24 (`signoff run signoff/ebemix.toml`, commit "README, design review
-rows, pending list and the tt target over every bench", on a clean clone, 1828 s of
-spec checks on 8 cores); LO feedthrough is
-the worst of 16 fixed mismatch seeds at each corner.
+Every locked row runs on the extracted quad, with the other blocks as schematics. The
+figures come from `signoff sim signoff/ebemix.toml conv loft ripple vbloop startup noise gainterms
+switching lo_buffer_block vb_bias_block if_buffer_block --corner
+tt,ss_hot,ff_cold,ss_cold --out build/sim/all` on commit "Layout script: coupling capacitor and kick
+resistor sizes in one place; CI prints the open items and installs klayout's module",
+which the following commits change only in documents, row descriptions, the open items
+and the crossings target; that command writes them to build/sim/all/spec/values.csv. The first cut's column is its own sign-off run of
+2026-12-24 (schematic, NMOS pass kicked above VDD), at its worst corner. LO feedthrough
+is the worst of 16 fixed mismatch seeds at each corner.
 
-| row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
+| row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | first cut, worst | status |
+|---|---|---|---|---|---|---|---|
+| conversion gain, dB | at least 5 | 8.55 | 9.45 | 12.04 | 8.46 | 6.11 | met |
+| supply power, mW | at most 12 | 9.65 | – | – | – | 5.85 | met (tt only) |
+| LO feedthrough, mV, worst of 16 seeds | at most 10 | 4.06 | 5.73 | 8.70 | 4.02 | 6.11 | met |
+| supply sideband rejection, dB | at least 40 | 44.9 | 34.5 | 35.1 | 45.7 | 25.2 | **not met**, pending |
+| its AM part, dB | | 51.9 | 49.4 | 55.7 | 58.3 | 27.2 | printed |
+| its PM part, dB | | 46.7 | 35.7 | 35.4 | 48.1 | 29.8 | printed |
+| VB loop phase margin, deg, worst LO state | at least 50 | 58.5 | 59.6 | 69.4 | 59.4 | 86.0 | met |
+| VB start-up settle, ns | at most 1000 | 640 | 790 | 900 | 540 | 460 | met |
+| VB start-up overshoot, % | at most 10 | 14.8 | 7.8 | 19.3 | 21.7 | 23.8 | **not met**, pending |
+| IF start-up settle, ns | at most 1000 | 550 | 520 | 800 | 470 | 350 | met |
+| DSB noise figure, dB (stretch) | at most 13 | 25.7 | 25.0 | 22.3 | 26.3 | 12.9 | not met, stretch |
+| IIP3 and model agreement | see specification | – | – | – | – | – | model not built, pending |
+
+The noise figure is an estimate from .noise with the quad frozen, and with the LO
+frozen the kicked pull-up sits in its weak state with V_SG = VB, a channel that the
+first cut's pass device did not have on the gate node; it is a stretch row and gates
+nothing.
+
+Design rows of the project's own configuration, same run:
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| conversion gain, dB | at least 5 | 9.48 | 6.11 | 7.50 | 10.84 | met |
-| supply power, mW | at most 12 | 5.85 | – | – | – | met (tt only) |
-| LO feedthrough, mV, worst of 16 seeds | at most 10 | 4.92 | 3.50 | 4.75 | 6.11 | met |
-| supply sideband rejection, dB | at least 40 | 31.9 | 26.9 | 25.2 | 37.3 | **not met**, pending |
-| — its AM part, dB | | 36.0 | 29.5 | 27.2 | 43.1 | printed |
-| — its PM part, dB | | 34.8 | 30.9 | 29.8 | 39.1 | printed |
-| VB loop phase margin, deg, worst LO state | at least 50 | 86.2 | 86.0 | 88.3 | 89.1 | met |
-| VB start-up settle, ns | at most 1000 | 240 | 320 | 460 | 180 | met |
-| VB start-up overshoot, % | at most 10 | 16.5 | 8.1 | 8.5 | 23.8 | **not met**, pending |
-| IF start-up settle, ns | at most 1000 | 130 | 130 | 350 | 120 | met |
-| DSB noise figure, dB (stretch) | at most 13 | 11.5 | 11.0 | 9.9 | 12.9 | met |
-| IIP3 and model agreement | see specification | – | – | – | – | model not built, pending |
+| largest oxide voltage of a core device, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | met |
+| lowest n+ diffusion, V | at least -0.3 | -0.042 | -0.046 | -0.048 | -0.030 | met |
+| highest p+ over its n-well, V | at most 0.3 | 0.044 | 0.000 | 0.031 | 0.038 | met |
+| follower gate window, LO stopped / running, V | at least 0.15 | 0.236 / 0.233 | 0.294 / 0.292 | 0.193 / 0.189 | 0.184 / 0.180 | met |
+| VB inner loop phase margin, deg | at least 50 | 90.0 | 88.8 | 71.8 | 93.5 | met |
+| amplifier tail V_SD, V | at least 0.15 | 0.231 | 0.261 | 0.179 | 0.204 | met |
+| gate rise to VB - 10 mV, ps | at most 200 | 266 | 622 | 635 | 125 | **not met** |
+| gate fall to 50 mV, ps | at most 100 | 224 | 378 | 373 | 144 | **not met** |
+| RF to gate coupling, dB | at least -1.94 | -2.21 | -1.98 | -1.83 | -2.53 | **not met** |
+| LO chain delay, ps | at most 60 (ss_cold) | 30.8 | 58.5 | 62.0 | 5.9 | **not met** at ss_cold |
+| LO delay for +20 mV, ps | at most 2 | 1.33 | 2.00 | 2.62 | 1.07 | **not met** at ss_cold |
+| LO output stress, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | met |
+| LO buffer power, mW | at most 3 (tt) | 2.96 | – | – | – | met |
 
-Design rows of the project's own configuration, worst corner of the same run: start-up
-ends within 0.52 % of the steady VB and 0.07 dB of the steady IF (both met); follower
-gate window 0.052 V stopped and 0.065 V running against 0.15 V (not met); source
-headroom 0.39 V in the IF buffer and 0.55 V on the VB source (met), amplifier tail
-0.139 V at ss_cold against 0.15 V (not met); gate rise 621 to 627 ps against 200 ps and
-gate fall 114 to 278 ps against 100 ps (not met, see "The gate node"); gate coupling
--1.84 dB against -1.94 dB (met); LO edges at most 42 ps and duty 49.7 to 50.2 % (met);
-LO chain delay 174 ps and 6.5 ps per 20 mV of VDD at ss_cold against 60 ps and 2 ps
-(not met).
+The switching bench also prints, for 20 mV more VDD, the mean gate-edge shift (-4.5 ps at
+tt, -8.4 ps at ss_hot, -8.1 ps at ss_cold, -2.9 ps at ff_cold), the release shift (-3.3,
+-4.3, -5.1, -2.7 ps) and the plateau shift (0.8, 11.5, 13.5, 0.0 mV). The slow corners
+lose the sidebands through the PM part, as these shifts show.
 
-Figures that miss a limit or a design budget are listed with their reasons in
-signoff/pending. The LPTV model, the core's layout and the planted faults are not
-built yet.
+The quad alone (`signoff run signoff/quad.toml`) is DRC clean and matches its schematic
+in LVS, with 9414 um2 of area; its own row, the spread of the four gates' RF coupling,
+is at most 0.03 dB against 0.1 dB. The crossings are in doc/crossings.rst. Figures that
+miss a limit or a design budget are listed with their reasons in signoff/pending. The
+LPTV model and the datasheet are not built yet.
 
 ## The gate node
 
