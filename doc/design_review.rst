@@ -160,7 +160,9 @@ First round and the second reading of the plan
      - the CI log
      - Sim on 8 cores, one ngspice thread each, on the extracted quad: the 64 loft runs
        took most of the 78 minutes; startup about 12 minutes a corner, switching about 12
-       minutes (two runs). The clean-clone CI run's time is in its log.
+       minutes (two runs). `.ci/run` on a clean clone of commit "Gain budget figure in
+       the open items" took 59 minutes, 3266 s of them the spec checks, with the
+       crossings sharing two cores for the first 25 minutes.
    * - C1
      - serious
      - A start-up that ends in a wrong steady state (VB held 100 mV low) passes all
