@@ -9,7 +9,8 @@ VDD VDD 0 {vdd}
 
 .control
 set num_threads=1
-tran 1p 240n 0 2p
+* steps of at most 10 ps: within 0.02 dB of a 2 ps run at ss_cold, three times faster
+tran 1p 240n 0 10p
 let supply_power = -v(VDD) * i(VDD)
 meas tran power_w avg supply_power from=200n to=240n
 let power_mw = power_w * 1e3

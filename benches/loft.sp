@@ -9,7 +9,8 @@ VDD VDD 0 {vdd}
 
 .control
 set num_threads=1
-tran 1p 160n 0 2p
+* steps of at most 10 ps: within 0.04 mV of a 2 ps run at tt and ss_cold, three times faster
+tran 1p 160n 0 10p
 wrdata loft.dat v(IFP) v(IFN)
 .endc
 .end

@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+import ratings as device_ratings
+
 IF_HZ = 100e6
 RF_HZ = 900e6
 LO_HZ = 800e6
@@ -107,6 +109,31 @@ def sidebands(path, modulation_hz=10e6, window=100e-9, step=1e-12):
     return {"sideband_rej_db": -20 * math.log10(max(abs(upper), abs(lower), tiny)),
             "am_rej_db": -20 * math.log10(max(am_index / 2, tiny)),
             "pm_rej_db": -20 * math.log10(max(pm_index / 2, tiny))}
+
+
+def supply_tone(path, modulation_hz=10e6, window=100e-9, step=1e-12):
+    """Amplitude of the supply tone on one node, VB in the ripple bench."""
+    time, (node,) = load(path, 1)
+    start, stop = last_window(time, window)
+    grid, (node,) = uniform(time, [node], start, stop, step)
+    return {"vb_tone_mv": 1e3 * abs(tone(grid, node, modulation_hz))}
+
+
+def gain_slope(nominal_path, step_path, bias_path):
+    """Conversion gain against VB from two runs at two trim codes."""
+    nominal = conversion_gain(nominal_path)["cg_db"]
+    stepped = conversion_gain(step_path)["cg_db"]
+    if not os.path.isfile(bias_path):
+        raise MeasureError(f"{bias_path}: no such file")
+    try:
+        vb_nominal, vb_step = (float(word) for word in open(bias_path).read().split())
+    except ValueError:
+        raise MeasureError(f"{bias_path}: expected two numbers, VB at each code")
+    change = vb_step - vb_nominal
+    if not abs(change) >= 1e-3:
+        raise MeasureError(f"{bias_path}: VB moved {1e3 * change:.3g} mV, too little for a slope")
+    return {"cg_vb_slope_db_per_v": (stepped - nominal) / change,
+            "vb_trim_step_mv": 1e3 * change}
 
 
 def settle_time(starts, values, final, inside, t90):
@@ -320,31 +347,38 @@ def supply_shifts(low_path, high_path):
             "plateau_mv": 1e3 * low_plateau}
 
 
+# each command: its function, and how many leading arguments are files in the run
+# folder (None: all of them); later arguments are paths from the project's root
 COMMANDS = {
-    "conv": conversion_gain,
-    "loft": lo_feedthrough,
-    "ripple": sidebands,
-    "startup": startup,
-    "switching": switching,
-    "shifts": supply_shifts,
+    "conv": (conversion_gain, None),
+    "loft": (lo_feedthrough, None),
+    "ripple": (sidebands, None),
+    "tone": (supply_tone, None),
+    "slope": (gain_slope, None),
+    "startup": (startup, None),
+    "switching": (switching, None),
+    "shifts": (supply_shifts, None),
+    "ratings": (device_ratings.ratings, 1),
 }
 
 
 def main(argv):
     if len(argv) < 3 or argv[1] not in COMMANDS:
-        print(f"usage: measure.py {{{'|'.join(COMMANDS)}}} FILE [REFERENCE]", file=sys.stderr)
+        print(f"usage: measure.py {{{'|'.join(COMMANDS)}}} FILE [FILE ...]", file=sys.stderr)
         return 2
+    function, in_folder = COMMANDS[argv[1]]
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    paths = [os.path.join(folder, name) for name in argv[2:]]
+    names = argv[2:]
+    count = len(names) if in_folder is None else in_folder
+    paths = [os.path.join(folder, name) for name in names[:count]] + names[count:]
     try:
-        figures = COMMANDS[argv[1]](*paths)
-    except MeasureError as error:
+        figures = function(*paths)
+    except (MeasureError, device_ratings.RatingError) as error:
         print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

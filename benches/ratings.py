@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Device ratings of the core's thin-oxide transistors over a running LO cycle.
 
 The switching bench writes every node voltage of its last 10 ns to an ASCII raw file.
@@ -149,21 +148,3 @@ def ratings(raw_path, *netlists):
     return {"oxide_max_v": worst_oxide[0], "nplus_min_v": worst_nplus[0],
             "pplus_over_nwell_max_v": worst_pplus[0], "devices_rated": float(len(oxide) // 3)}
 
-
-def main(argv):
-    if len(argv) < 3:
-        print("usage: ratings.py RAW NETLIST [NETLIST ...]", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = ratings(os.path.join(folder, argv[1]), *argv[2:])
-    except RatingError as error:
-        print(f"ratings.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

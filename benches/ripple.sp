@@ -4,11 +4,13 @@ Ebemix supply sidebands, 20 mV at 10 MHz on VDD
 .include benches/stimulus.sp
 VDD VDD 0 SIN({vdd} 20m 10meg)
 .option method=gear reltol=1e-4
-.save v(IFP) v(IFN)
+.save v(IFP) v(IFN) v(XDUT.VB)
 
 .control
 set num_threads=1
-tran 1p 260n 0 2p
+* steps of at most 5 ps: within 0.1 dB of a 2 ps run at tt and ss_cold
+tran 1p 260n 0 5p
 wrdata ripple.dat v(IFP) v(IFN)
+wrdata ripple_vb.dat v(XDUT.VB)
 .endc
 .end

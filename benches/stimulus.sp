@@ -15,12 +15,13 @@ VLON LONS 0 SIN(0 -0.4472 800meg {lo_delay})
 RLOP LOPS LOP 50
 RLON LONS LON 50
 
-* bias current (ramped with VDD in start-up), nominal trim code 100, sampling capacitor
-.param iref_start=50u ramp=100n
+* bias current (ramped with VDD in start-up), nominal trim code 100, sampling capacitor;
+* trim_up=1 sets code 111 at a steady VDD
+.param iref_start=50u ramp=100n trim_up=0
 IREF VDD IREF PWL(0 {iref_start} {ramp} 50u)
 VTRIM2 TRIM2 VDD 0
-VTRIM1 TRIM1 0 0
-VTRIM0 TRIM0 0 0
+VTRIM1 TRIM1 0 {trim_up * vdd}
+VTRIM0 TRIM0 0 {trim_up * vdd}
 CLOAD IFP IFN 1p
 
 XDUT VDD 0 RFP RFN LOP LON IFP IFN IREF TRIM2 TRIM1 TRIM0 ebemix

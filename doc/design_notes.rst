@@ -99,12 +99,50 @@ Supply sidebands with the kicked pull-up
   stays pending with its best figure; a kick whose amplitude does not follow VDD needs
   a regulated rail for the kick drivers.
 
+  To see what such a rail would buy, we fed the kick drivers, and then the LO buffer
+  as well, from an ideal source at VDD's DC level (schematic quad, ripple bench at
+  ss_cold, scratch runs 2026-12-25):
+
+  ==============================  ==========  =======  =======
+  clean supply on                 sidebands   AM       PM
+  ==============================  ==========  =======  =======
+  nothing                         32.7 dB     41.3 dB  33.6 dB
+  kick drivers                    32.5 dB     61.3 dB  32.6 dB
+  kick drivers and LO buffer      43.4 dB     47.9 dB  51.2 dB
+  ==============================  ==========  =======  =======
+
+  The kick drivers carry the AM part, and the PM part comes with the LO buffer's
+  supply. The buffer's own delay moves only 2.5 ps, so most of that PM is the swing of
+  LOA and LOB, which follows VDD and sets how hard the pull-downs and kick drivers are
+  driven. A regulated rail for the whole LO path (buffer and kick drivers) from the
+  1.08 V minimum supply is the next architecture step. It is not built.
+
 Slow gate fall
   The gate takes about 170 ps (first cut) and 181 ps (kicked pull-up, tt) to fall to
   50 mV against a 100 ps budget, 306 ps at ss_cold. The opposite phase's gate, rising
   on the same RF pin, kicks that pin through its coupling capacitor and the 50 ohm
   source half. Doubling the pull-down gave 128 ps for 0.35 dB less gain in the first
-  cut.
+  cut. With the kicked pull-up the fall is the pull-down's on-resistance against the
+  gate node's 0.95 pF (a time constant near 130 ps at ss_hot, 2.2 of them to reach
+  50 mV). We widened the pull-down on the schematic quad (scratch runs of the
+  switching and conv benches at ss_hot, gainterms at tt and lo_buffer_block at ss_cold,
+  2026-12-25):
+
+  ==============================  ======  ======  ======
+  pull-down width (um)            8       24      40
+  ==============================  ======  ======  ======
+  gate_fall at ss_hot (ps)        373     154     113
+  conversion gain, ss_hot (dB)    9.90    9.72    9.54
+  gate_coupling at tt (dB)        -1.92   -2.00   -2.08
+  lo_delay_slow (ps)              58.8    63.8    68.2
+  lo_delay_supply (ps)            2.52    2.65    2.75
+  ==============================  ======  ======  ======
+
+  Each step trades the fall against two other rows, because the pull-down's drain adds
+  to the gate node that it discharges and its gate loads the LO buffer. Reaching
+  100 ps at ss_hot would take about 50 um by extrapolation, with gate_coupling and
+  lo_delay_slow further from their limits than today's fall is from its own. The quad
+  keeps 8 um and the row stays pending with its best figure.
 
 LO buffer
 ---------
@@ -208,3 +246,32 @@ VB not settled in the conversion window
   when the LO load appears and the loop restores it over about 200 ns. The first conv
   deck read 7.15 dB in a window ending at 120 ns against 7.38 dB at 240 ns (tt run of a
   400 ns conv deck). The conv, ripple and switching decks now run 240, 260 and 200 ns.
+
+Open rows
+---------
+
+Every row that still misses is in signoff/pending with its best figure, here from the
+sign-off run named in the README, section Results. The entries above hold the attempts
+behind each one.
+
+=====================  ===========================================  ==========================
+row                    best figure (extracted quad, CI corners)     attempts above
+=====================  ===========================================  ==========================
+supply_sidebands       34.5 dB at ss_hot, 35.1 dB at ss_cold        Supply sidebands from the
+                                                                    pulse timing, Pass device
+                                                                    above the oxide rating,
+                                                                    Supply sidebands with the
+                                                                    kicked pull-up, Split
+                                                                    gate bias
+vb_startup_overshoot   14.8 % at tt, 21.7 % at ff_cold              Start-up overshoot
+gate_rise              266 ps at tt, 635 ps at ss_cold              Kicked PMOS pull-up too
+                                                                    weak, Pass device above
+                                                                    the oxide rating, Gate
+                                                                    coupling after the change
+gate_fall              144 ps at tt, 378 ps at ss_hot               Slow gate fall
+gate_coupling          -2.21 dB at tt, -2.53 dB at ff_cold          Gate coupling after the
+                                                                    change
+lo_delay_slow          62.0 ps at ss_cold                           Input stage in weak
+                                                                    inversion, Split gate bias
+lo_delay_supply        2.62 ps for 20 mV at ss_cold                 Split gate bias
+=====================  ===========================================  ==========================

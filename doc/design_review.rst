@@ -239,8 +239,10 @@ Second round, after the first cut
      - A kick decaying through an RC to the pass device's threshold is not supply-
        independent, because its amplitude scales with VDD.
      - Not fixed. The kicked pull-up's release follows the kick's decay, whose amplitude
-       follows VDD; a kick rail that does not follow VDD was not found within the supply
-       (design notes, Supply sidebands with the kicked pull-up).
+       follows VDD. An ideal clean rail for the kick drivers lifts the AM part at ss_cold
+       from 41.3 to 61.3 dB on the schematic quad, and one for the LO buffer as well
+       lifts the PM part to 51.2 dB (design notes, Supply sidebands with the kicked
+       pull-up). A regulated LO-path rail is not built.
      - switching bench, release_shift_ps and plateau_shift_mv at every corner
      - Sim at every CI corner (README, Results): mean edge shift -2.9 to -8.4 ps, release
        -2.7 to -5.1 ps, plateau 0.0 to 13.5 mV for 20 mV; the slow corners miss the 2.5 ps
@@ -405,10 +407,13 @@ Second reading of the gate-switch change (kicked pull-up)
    * - U5
      - moderate
      - An 8 um pull-down needs 110 to 216 ps to bring the gate to 50 mV at ss_cold.
-     - Not changed: the fall is slowed mostly by the opposite gate kicking the shared RF
-       pin; a doubled pull-down gave 128 ps at tt in the first cut for 0.35 dB of gain.
+     - Not changed. The fall is the pull-down's on-resistance against the gate node. A
+       doubled pull-down gave 128 ps at tt in the first cut for 0.35 dB of gain, and 24
+       um and 40 um pull-downs gave 154 and 113 ps at ss_hot but moved gate_coupling and
+       lo_delay_slow further from their limits (design notes, Slow gate fall).
      - switching, row gate_fall
-     - Sim at every CI corner (README, Results): 144 to 378 ps, pending
+     - Sim at every CI corner (README, Results): 144 to 378 ps, pending; the two wider
+       pull-downs are scratch runs on the schematic quad
    * - U6
      - moderate
      - At sf_hot the hold is too strong (V_SG = VB against a low abs(VTP)), x below 2.5,

@@ -94,6 +94,19 @@ def gate_bar(x, y_activ, fingers, pitch, length, up, tied=False):
     return middle
 
 
+def nmos_half(width, length, fingers, x, y, y_tap, y_bar, y_tie, pitch, dummy):
+    # Sources strapped down to the tap row; a dummy's gate bar and drains go there too.
+    cell = place("nmos", {"w": width, "l": "%gu" % length, "ng": str(fingers)}, x, y)
+    columns = strips(cell, x)
+    middle = gate_bar(x, y_bar, fingers, pitch, length, True, dummy)
+    for number, cx in enumerate(columns):
+        if number % 2 == 0 or dummy:
+            wire_v("Metal1", cx, y_tap + 0.5, y + 0.5, 0.16)
+    if dummy:
+        wire_v("Metal1", columns[0], y_tie, middle + 0.15, 0.16)
+    return columns, middle
+
+
 # Floorplan, in um
 PITCH = 9.0          # one column a slot
 ORDER = [0, 1, 2, 4, 3, 3, 4, 2, 1, 0]   # 0 is a dummy
@@ -147,15 +160,9 @@ for slot, index in enumerate(ORDER):
     spine = x + SPINE
 
     # transconductor half, 19 um in 4 fingers
-    cell = place("nmos", {"w": "19u", "l": "0.26u", "ng": "4"}, x, Y_T)
-    columns = strips(cell, x)
-    middle = gate_bar(x, Y_T + 4.75, 4, 0.64, 0.26, True, index == 0)
-    for number, cx in enumerate(columns):
-        if number % 2 == 0 or index == 0:
-            wire_v("Metal1", cx, Y_TAP_T + 0.5, Y_T + 0.5, 0.16)
-    if index == 0:
-        wire_v("Metal1", columns[0], Y_T + 4.0, middle + 0.15, 0.16)
-    else:
+    columns, middle = nmos_half("19u", 0.26, 4, x, Y_T, Y_TAP_T, Y_T + 4.75, Y_T + 4.0, 0.64,
+                                index == 0)
+    if index != 0:
         box("Metal1", x + 2.5, middle - 0.15, spine + 0.15, middle + 0.15)
         via(spine, middle, "Metal1", "Metal2")
         for cx in columns[1::2]:
@@ -165,15 +172,9 @@ for slot, index in enumerate(ORDER):
         via(columns[1], Y_IF[DRAIN[index]], "Metal2", "Metal3")
 
     # pull-down half, 4 um in 2 fingers
-    cell = place("nmos", {"w": "4u", "l": "0.13u", "ng": "2"}, x, Y_N)
-    columns = strips(cell, x)
-    middle = gate_bar(x, Y_N + 2.0, 2, 0.51, 0.13, True, index == 0)
-    for number, cx in enumerate(columns):
-        if number % 2 == 0 or index == 0:
-            wire_v("Metal1", cx, Y_TAP_N + 0.5, Y_N + 0.5, 0.16)
-    if index == 0:
-        wire_v("Metal1", columns[0], Y_N + 1.5, middle + 0.15, 0.16)
-    else:
+    columns, middle = nmos_half("4u", 0.13, 2, x, Y_N, Y_TAP_N, Y_N + 2.0, Y_N + 1.5, 0.51,
+                                index == 0)
+    if index != 0:
         box("Metal1", x + 0.34, middle - 0.15, x + 3.0, middle + 0.15)
         via(x + 2.8, middle, "Metal1", "Metal2")
         wire_v("Metal2", x + 2.8, middle, Y_LO[PHASE[index]])

@@ -117,6 +117,40 @@ def startup_waves(time, vb_final=0.45, overshoot=0.0, vb_settled_at=300e-9,
     return vdd, vb, 0.5 + vif / 2, 0.5 - vif / 2
 
 
+def test_supply_tone_amplitude_beside_a_larger_lo_ripple(tmp_path):
+    time = grid(200e-9)
+    lo_ripple = 0.02 * np.sin(2 * math.pi * 1.6e9 * time)
+    node = 0.45 + 3e-3 * np.sin(2 * math.pi * 10e6 * time + 1.0) + lo_ripple
+    path = write(tmp_path / "ripple_vb.dat", time, node)
+    assert measure.supply_tone(path)["vb_tone_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def write_slope_case(tmp_path, gains, levels):
+    time = grid(120e-9)
+    nominal = write(tmp_path / "slope_nominal.dat", time, *mixer_output(time, gains[0]))
+    step = write(tmp_path / "slope_step.dat", time, *mixer_output(time, gains[1]))
+    bias = tmp_path / "slope_vb.txt"
+    bias.write_text(" ".join(str(level) for level in levels) + "\n")
+    return nominal, step, str(bias)
+
+
+@pytest.mark.parametrize("gains,levels,slope", [((8.0, 8.2), (0.450, 0.460), 20.0),
+                                                ((8.2, 8.0), (0.460, 0.450), 20.0),
+                                                ((8.0, 7.9), (0.450, 0.455), -20.0)])
+def test_gain_slope_against_vb(tmp_path, gains, levels, slope):
+    figures = measure.gain_slope(*write_slope_case(tmp_path, gains, levels))
+    assert figures["cg_vb_slope_db_per_v"] == pytest.approx(slope, rel=0.02)
+    assert figures["vb_trim_step_mv"] == pytest.approx(1e3 * (levels[1] - levels[0]), abs=1e-6)
+
+
+@pytest.mark.parametrize("text", ["0.45\n", "0.45 abc\n", "0.45 0.4502\n"])
+def test_gain_slope_needs_two_distinct_vb_levels(tmp_path, text):
+    nominal, step, bias = write_slope_case(tmp_path, (8.0, 8.2), (0.45, 0.46))
+    open(bias, "w").write(text)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_slope(nominal, step, bias)
+
+
 def test_startup_settle_times_and_overshoot(tmp_path):
     time = grid(1000e-9)
     path = write(tmp_path / "startup.dat", time,

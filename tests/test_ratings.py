@@ -1,5 +1,6 @@
-"""Known-answer tests of the core's device-rating figures in benches/ratings.py."""
+"""Known-answer tests of the core's device ratings and their measure.py command."""
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -104,3 +105,22 @@ def test_unknown_subcircuit_fails(tmp_path):
     netlist.write_text(NETLIST.replace("cap_cmim", "mystery_cell"))
     with pytest.raises(ratings.RatingError):
         ratings.ratings(write_raw(tmp_path / "run.raw", waveforms()), str(netlist))
+
+
+def test_measure_command_reads_the_raw_from_the_run_folder(tmp_path):
+    # the raw file is named in the run folder, the netlist by its own path
+
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    write_raw(run_folder / "ratings.raw", waveforms())
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+    env = dict(os.environ, SIGNOFF_DIR=str(run_folder))
+    run = subprocess.run([sys.executable, script, "ratings", "ratings.raw", str(netlist)],
+                         env=env, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "oxide_max_v = 1.6\n" in run.stdout
+    run = subprocess.run([sys.executable, script, "ratings", "absent.raw", str(netlist)],
+                         env=env, capture_output=True, text=True)
+    assert run.returncode == 1 and run.stdout == ""

@@ -149,14 +149,15 @@ that every failure stands in signoff/pending.
 
 Every bench drives the RF and the LO from 100 ohm differential sources (two 50 ohm
 halves): RF 900 MHz at -40 dBm available, LO 800 MHz at 0 dBm available, as sines. IREF
-is 50 uA from the bench, TRIM2..0 are held at 100, and 1 pF sits between IFP and IFN. All
+is 50 uA from the bench, TRIM2..0 are held at 100 (vb_slope also sets 111), and 1 pF sits between IFP and IFN. All
 tones are harmonics of 100 MHz, so a window of whole 10 ns periods gives exact DFT bins.
 
 | bench | deck | figures |
 |---|---|---|
 | conv | benches/conv.sp | conversion gain over the last 40 ns of 240 ns, supply power |
 | loft | benches/loft.sp | LO feedthrough, RF source at zero, last 20 ns of 160 ns |
-| ripple | benches/ripple.sp | sideband rejection for 20 mV at 10 MHz on VDD, with its AM and PM parts |
+| ripple | benches/ripple.sp | sideband rejection for 20 mV at 10 MHz on VDD, with its AM and PM parts and VB's 10 MHz tone |
+| vb_slope | benches/vb_slope.sp | the conversion gain's slope against VB, from trim codes 100 and 111 |
 | vbloop | benches/vbloop.sp | VB loop phase margin, LO frozen in each state and stopped, and the follower's inner loop |
 | startup | benches/startup.sp | VB and IF settling after a 100 ns VDD ramp, against a run started in steady state |
 | noise | benches/noise.sp | DSB noise figure, an estimate from .noise with the quad frozen in each state |
@@ -165,10 +166,11 @@ tones are harmonics of 100 MHz, so a window of whole 10 ns periods gives exact D
 | quad | benches/quad.sp | RF to gate coupling of the drawn quad, its four gates' spread (signoff/quad.toml) |
 | *_block | benches/blocks/*.sp | each block alone with its neighbours' loads |
 
-benches/measure.py turns the waveforms that the decks write into figures, and
-benches/ratings.py rates every transistor of the core from the switching bench's node
-voltages and the netlists of the run, schematic or extracted. tests/ checks both on
-signals with known answers. layout/check_rules.py is the specification's own check of
+benches/ebemix.benches.toml lists the cells and benches, and both signoff/ebemix.toml
+and crossings/ebemix.toml include it. benches/measure.py turns the waveforms that the
+decks write into figures. Its command `ratings` (benches/ratings.py) rates every
+transistor of the core from the switching bench's node voltages and the netlists of the
+run, schematic or extracted. tests/ checks both on signals with known answers. layout/check_rules.py is the specification's own check of
 LU.b and the wide-metal spacing on the quad's GDS, tested on small drawn cases that
 tests/cases/make_cases.py builds; the PDK's DRC deck runs the same rules in signoff.
 
