@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 BENCHES_TT := conv loft ripple vbloop startup noise gainterms switching \
-	vb_slope lo_buffer_block vb_bias_block if_buffer_block
+	lo_buffer_block vb_bias_block if_buffer_block
 
 .PHONY: all tt test layout rules picture signoff unit lock clean crossings
 

@@ -149,15 +149,14 @@ that every failure stands in signoff/pending.
 
 Every bench drives the RF and the LO from 100 ohm differential sources (two 50 ohm
 halves): RF 900 MHz at -40 dBm available, LO 800 MHz at 0 dBm available, as sines. IREF
-is 50 uA from the bench, TRIM2..0 are held at 100 (vb_slope also sets 111), and 1 pF sits between IFP and IFN. All
+is 50 uA from the bench, TRIM2..0 are held at 100 (conv's second run sets 111), and 1 pF sits between IFP and IFN. All
 tones are harmonics of 100 MHz, so a window of whole 10 ns periods gives exact DFT bins.
 
 | bench | deck | figures |
 |---|---|---|
-| conv | benches/conv.sp | conversion gain over the last 40 ns of 240 ns, supply power |
+| conv | benches/conv.sp | conversion gain over the last 40 ns of 240 ns, supply power, and the gain's slope against VB from a second run at trim code 111 |
 | loft | benches/loft.sp | LO feedthrough, RF source at zero, last 20 ns of 160 ns |
 | ripple | benches/ripple.sp | sideband rejection for 20 mV at 10 MHz on VDD, with its AM and PM parts and VB's 10 MHz tone |
-| vb_slope | benches/vb_slope.sp | the conversion gain's slope against VB, from trim codes 100 and 111 |
 | vbloop | benches/vbloop.sp | VB loop phase margin, LO frozen in each state and stopped, and the follower's inner loop |
 | startup | benches/startup.sp | VB and IF settling after a 100 ns VDD ramp, against a run started in steady state |
 | noise | benches/noise.sp | DSB noise figure, an estimate from .noise with the quad frozen in each state |
