@@ -247,6 +247,15 @@ VB not settled in the conversion window
   deck read 7.15 dB in a window ending at 120 ns against 7.38 dB at 240 ns (tt run of a
   400 ns conv deck). The conv, ripple and switching decks now run 240, 260 and 200 ns.
 
+CI over its time aim
+  With the extracted quad, `.ci/run` took 59 minutes on 8 cores against a 30 minute aim,
+  half of it in the 64 loft runs. Their 2 ps step cap, and conv's and switching's, was
+  tighter than the figures need: 10 ps moves them by at most 0.03 mV, 0.02 dB and
+  0.2 ps (single runs against 2 ps, review row W4) and cuts the loft and conv runs to
+  about a third. CI now takes 44 minutes. What is left is about 16800 s of single-core
+  runs, and the start-up runs, bound by the LO edges rather than the cap, start last
+  because signoff follows the order of the locked rows. Open, listed as ci_time.
+
 Open rows
 ---------
 
@@ -257,14 +266,14 @@ behind each one.
 =====================  ===========================================  ==========================
 row                    best figure (extracted quad, CI corners)     attempts above
 =====================  ===========================================  ==========================
-supply_sidebands       34.5 dB at ss_hot, 35.1 dB at ss_cold        Supply sidebands from the
+supply_sidebands       34.5 dB at ss_hot, 35.0 dB at ss_cold        Supply sidebands from the
                                                                     pulse timing, Pass device
                                                                     above the oxide rating,
                                                                     Supply sidebands with the
                                                                     kicked pull-up, Split
                                                                     gate bias
 vb_startup_overshoot   14.8 % at tt, 21.7 % at ff_cold              Start-up overshoot
-gate_rise              266 ps at tt, 635 ps at ss_cold              Kicked PMOS pull-up too
+gate_rise              263 ps at tt, 635 ps at ss_cold              Kicked PMOS pull-up too
                                                                     weak, Pass device above
                                                                     the oxide rating, Gate
                                                                     coupling after the change

@@ -10,8 +10,8 @@ change: the first reading (T1 to T8) covered a follower edge assist, which scrat
 and T1 showed cannot work at ss_cold, and the second (U1 to U9) covered the kicked
 pull-up that was built. The second reading started before the change was committed and
 its findings were taken in afterwards. The readers ran no circuit simulator; their
-arithmetic scripts are not part of the project. W1 to W5 are cases from the work order
-that followed the first cut.
+arithmetic scripts are not part of the project. W1 to W6 are cases raised at the review
+of the first cut's sign-off run.
 
 Each row names the test or run that covers it and its result. "Run" is the sign-off run
 named in the README, section Results, whose figures are in
@@ -162,7 +162,8 @@ First round and the second reading of the plan
        took most of the 78 minutes; startup about 12 minutes a corner, switching about 12
        minutes (two runs). `.ci/run` on a clean clone of commit "Gain budget figure in
        the open items" took 59 minutes, 3266 s of them the spec checks, with the
-       crossings sharing two cores for the first 25 minutes.
+       crossings sharing two cores for the first 25 minutes. See W4 for the shorter
+       steps that followed.
    * - C1
      - serious
      - A start-up that ends in a wrong steady state (VB held 100 mV low) passes all
@@ -447,8 +448,8 @@ Second reading of the gate-switch change (kicked pull-up)
      - Sim at every CI corner (README, Results): 0.180 to 0.294 V; 0.136 V at fs_cold,
        listed
 
-Cases from the work order after the first cut
----------------------------------------------
+Cases from the review of the first cut
+--------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -491,12 +492,19 @@ Cases from the work order after the first cut
    * - W4
      - minor
      - CI took 1828 s of spec checks, with startup at about 12 minutes a corner.
-     - startup steps at 5 ps with a 10 ps maximum (6.2 minutes at tt); switching and ripple
-       as before.
+     - startup steps at 5 ps with a 10 ps maximum. The 2 ps step cap of loft, conv and
+       switching is now 10 ps and ripple's 5 ps: loft ran 66 s against 182 s (tt, seed 1)
+       with its figure 0.03 mV apart, conv 93 s against 297 s (ss_cold) 0.02 dB apart,
+       switching's edge and shift figures within 0.2 ps and ripple's within 0.1 dB at tt
+       and 0.08 dB at ss_cold. Startup's runs are bound by the LO edges, not the cap (the
+       same 890 s at 20 ps).
      - the CI log
-     - Sim above: about 78 minutes of wall time on 8 cores with the extracted quad, the 64
-       loft runs about half of it. Over the 30 minute aim; the loft and startup decks are
-       the ones to shorten.
+     - `.ci/run` on a clean clone of the commit named in the README, section Results:
+       2658 s (44 minutes), 2390 s of them the spec checks, against 59 minutes before.
+       The spec runs add up to about 16800 s of one core, so 8 cores need 35 minutes even
+       when fully packed. signoff starts the benches in the order of the locked rows, so
+       the four startup runs (about 1080 s each under load) begin only after the loft
+       seeds and end the spec checks alone. Over the 30 minute aim; no row was dropped.
    * - W5
      - serious
      - The planted faults were not written.
@@ -508,3 +516,13 @@ Cases from the work order after the first cut
        source or drain). The Miller slip gave -65.3 and -51.7 degrees at tt and ss_hot on a
        patched copy, against 58.5 to 69.4 degrees clean; both are [[fault]] entries that
        signoff plants in a copy.
+   * - W6
+     - moderate
+     - VB's ripple for the 20 mV tone and the gain's slope against VB were not printed, so
+       the VB term of the AM budget could not be read at any corner.
+     - ripple prints VB's 10 MHz tone. conv runs a second time at trim code 111 (about 9 %
+       more replica current) and prints the gain's slope against VB.
+     - ripple and conv at every CI corner
+     - Run (README, Results): VB tone 1.48 mV at tt, 3.87 mV at ss_hot, 4.57 mV at
+       ss_cold and 1.00 mV at ff_cold; slope -23.0, 9.0, 26.3 and -23.4 dB/V at the same
+       corners.

@@ -45,24 +45,25 @@ Top ports, in this order: `ebemix VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM2 TRI
 
 ## Results
 
-Every locked row runs on the extracted quad, with the other blocks as schematics. The
-figures come from `signoff sim signoff/ebemix.toml conv loft ripple vbloop startup noise gainterms
-switching lo_buffer_block vb_bias_block if_buffer_block --corner
-tt,ss_hot,ff_cold,ss_cold --out build/sim/all` on commit "Layout script: coupling capacitor and kick
-resistor sizes in one place; CI prints the open items and installs klayout's module",
-which the following commits change only in documents, row descriptions, the open items
-and the crossings target; that command writes them to build/sim/all/spec/values.csv. The first cut's column is its own sign-off run of
-2026-12-24 (schematic, NMOS pass kicked above VDD), at its worst corner. LO feedthrough
-is the worst of 16 fixed mismatch seeds at each corner.
+Every locked row runs on the extracted quad, with the other blocks as schematics, so each
+corner column below is an extracted figure. The figures come from `.ci/run` on a clean
+clone of commit "The gain's slope against VB from a second conv run at trim code 111, so
+that every CI corner prints it" (2026-12-25), which writes them to
+build/signoff/ebemix/spec/values.csv and to each bench's run folder there. The first
+cut's column is its own sign-off run of 2026-12-24 (schematic, NMOS pass kicked above
+VDD), at its worst corner. LO feedthrough is the worst of 16 fixed mismatch seeds at each
+corner.
 
-| row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | first cut, worst | status |
+| row (specification) | limit | tt, extracted | ss_hot, extracted | ss_cold, extracted | ff_cold, extracted | first cut, worst | status |
 |---|---|---|---|---|---|---|---|
-| conversion gain, dB | at least 5 | 8.55 | 9.45 | 12.04 | 8.46 | 6.11 | met |
+| conversion gain, dB | at least 5 | 8.57 | 9.45 | 12.05 | 8.47 | 6.11 | met |
 | supply power, mW | at most 12 | 9.65 | – | – | – | 5.85 | met (tt only) |
-| LO feedthrough, mV, worst of 16 seeds | at most 10 | 4.06 | 5.73 | 8.70 | 4.02 | 6.11 | met |
-| supply sideband rejection, dB | at least 40 | 44.9 | 34.5 | 35.1 | 45.7 | 25.2 | **not met**, pending |
-| its AM part, dB | | 51.9 | 49.4 | 55.7 | 58.3 | 27.2 | printed |
-| its PM part, dB | | 46.7 | 35.7 | 35.4 | 48.1 | 29.8 | printed |
+| LO feedthrough, mV, worst of 16 seeds | at most 10 | 4.06 | 5.75 | 8.73 | 4.01 | 6.11 | met |
+| supply sideband rejection, dB | at least 40 | 44.9 | 34.5 | 35.0 | 45.7 | 25.2 | **not met**, pending |
+| its AM part, dB | | 51.9 | 48.9 | 53.5 | 58.2 | 27.2 | printed |
+| its PM part, dB | | 46.8 | 35.7 | 35.3 | 48.1 | 29.8 | printed |
+| VB's 10 MHz tone, mV | | 1.48 | 3.87 | 4.57 | 1.00 | – | printed |
+| gain slope against VB, dB/V | | -23.0 | 9.0 | 26.3 | -23.4 | – | printed |
 | VB loop phase margin, deg, worst LO state | at least 50 | 58.5 | 59.6 | 69.4 | 59.4 | 86.0 | met |
 | VB start-up settle, ns | at most 1000 | 640 | 790 | 900 | 540 | 460 | met |
 | VB start-up overshoot, % | at most 10 | 14.8 | 7.8 | 19.3 | 21.7 | 23.8 | **not met**, pending |
@@ -77,26 +78,33 @@ nothing.
 
 Design rows of the project's own configuration, same run:
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+| row | limit | tt, extracted | ss_hot, extracted | ss_cold, extracted | ff_cold, extracted | status |
 |---|---|---|---|---|---|---|
 | largest oxide voltage of a core device, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | met |
-| lowest n+ diffusion, V | at least -0.3 | -0.042 | -0.046 | -0.048 | -0.030 | met |
+| lowest n+ diffusion, V | at least -0.3 | -0.042 | -0.045 | -0.047 | -0.029 | met |
 | highest p+ over its n-well, V | at most 0.3 | 0.044 | 0.000 | 0.031 | 0.038 | met |
 | follower gate window, LO stopped / running, V | at least 0.15 | 0.236 / 0.233 | 0.294 / 0.292 | 0.193 / 0.189 | 0.184 / 0.180 | met |
 | VB inner loop phase margin, deg | at least 50 | 90.0 | 88.8 | 71.8 | 93.5 | met |
 | amplifier tail V_SD, V | at least 0.15 | 0.231 | 0.261 | 0.179 | 0.204 | met |
-| gate rise to VB - 10 mV, ps | at most 200 | 266 | 622 | 635 | 125 | **not met** |
-| gate fall to 50 mV, ps | at most 100 | 224 | 378 | 373 | 144 | **not met** |
+| gate rise to VB - 10 mV, ps | at most 200 | 263 | 622 | 635 | 124 | **not met** |
+| gate fall to 50 mV, ps | at most 100 | 224 | 378 | 374 | 144 | **not met** |
 | RF to gate coupling, dB | at least -1.94 | -2.21 | -1.98 | -1.83 | -2.53 | **not met** |
 | LO chain delay, ps | at most 60 (ss_cold) | 30.8 | 58.5 | 62.0 | 5.9 | **not met** at ss_cold |
 | LO delay for +20 mV, ps | at most 2 | 1.33 | 2.00 | 2.62 | 1.07 | **not met** at ss_cold |
 | LO output stress, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | met |
 | LO buffer power, mW | at most 3 (tt) | 2.96 | – | – | – | met |
 
-The switching bench also prints, for 20 mV more VDD, the mean gate-edge shift (-4.5 ps at
-tt, -8.4 ps at ss_hot, -8.1 ps at ss_cold, -2.9 ps at ff_cold), the release shift (-3.3,
--4.3, -5.1, -2.7 ps) and the plateau shift (0.8, 11.5, 13.5, 0.0 mV). The slow corners
-lose the sidebands through the PM part, as these shifts show.
+The switching bench also prints, for 20 mV more VDD, the mean gate-edge shift (-4.6 ps at
+tt, -8.6 ps at ss_hot, -8.0 ps at ss_cold, -2.9 ps at ff_cold), the release shift (-3.4,
+-4.3, -5.1, -2.7 ps) and the plateau shift (0.8, 11.6, 13.6, 0.0 mV). The slow corners
+lose the sidebands through the PM part, as these shifts show. The VB path is small
+against it at tt, where the 10 MHz tone on VB times the gain's slope against VB gives an AM
+sideband near -54 dB (1.48 mV and 23 dB/V make 0.034 dB of gain swing, an AM index of
+0.39 %). The slope changes sign between the corners, as does the gate's plateau against
+VB (above it at tt and ff_cold, below it at the slow corners); we have not traced the
+mechanism. At ss_cold the same product predicts about -43 dB, while the measured AM part
+is 53.5 dB, so other AM paths cancel part of the VB term there. Which ones was not run
+down either.
 
 The quad alone (`signoff run signoff/quad.toml`) is DRC clean and matches its schematic
 in LVS, with 9414 um2 of area; its own row, the spread of the four gates' RF coupling,
@@ -122,11 +130,12 @@ reach (rows device_oxide_rating, nplus_junction_rating and pplus_junction_rating
 This is a change from the published circuit (Design and Simulation of CMOS Active
 Mixers, chapter 5), whose LO inverters drive their pull-ups from the LO. Two more
 changes follow from it. The kick's amplitude follows VDD, so the instant at which the
-pull-up turns weak and the level it leaves on the gate move with the supply; at ss_cold,
-where the weak pull-up cannot finish the charge, that is the main sideband path after
-the LO buffer (doc/design_notes.rst, "Supply sidebands with the kicked pull-up"). And
-the replica in vb_bias sees VB on its gate, while the core's gates settle a few mV away
-from it (switching bench, plateau_mv).
+pull-up turns weak and the level it leaves on the gate move with the supply. At ss_cold
+that is the AM part of the sidebands, while their larger PM part follows the LO buffer's
+supply through the swing of LOA and LOB (Design notes, section "Supply sidebands with the
+kicked pull-up"). And the replica in vb_bias sees VB on its gate, while the core's gates
+settle from 8 mV above it at ff_cold to 57 mV below it at ss_hot (switching bench,
+plateau_mv).
 
 ## Set-up
 
