@@ -17,6 +17,7 @@ import ratings as device_ratings
 IF_HZ = 100e6
 RF_HZ = 900e6
 LO_HZ = 800e6
+SUPPLY_TONE_HZ = 10e6
 WINDOW_PERIOD_S = 10e-9
 
 
@@ -87,7 +88,7 @@ def lo_feedthrough(path, window=20e-9, step=1e-12):
     return {"lo_ft_mv": 1e3 * float(np.max(np.abs(difference - np.mean(difference))))}
 
 
-def sidebands(path, modulation_hz=10e6, window=100e-9, step=1e-12):
+def sidebands(path, modulation_hz=SUPPLY_TONE_HZ, window=100e-9, step=1e-12):
     """IF over its larger supply sideband, split into AM and PM parts.
 
     With u+ and u- the upper and lower sidebands over the carrier, the AM index is
@@ -111,7 +112,7 @@ def sidebands(path, modulation_hz=10e6, window=100e-9, step=1e-12):
             "pm_rej_db": -20 * math.log10(max(pm_index / 2, tiny))}
 
 
-def supply_tone(path, modulation_hz=10e6, window=100e-9, step=1e-12):
+def supply_tone(path, modulation_hz=SUPPLY_TONE_HZ, window=100e-9, step=1e-12):
     """Amplitude of the supply tone on one node, VB in the ripple bench."""
     time, (node,) = load(path, 1)
     start, stop = last_window(time, window)
@@ -123,14 +124,9 @@ def gain_slope(nominal_path, step_path, bias_path):
     """Conversion gain against VB from two runs at two trim codes."""
     nominal = conversion_gain(nominal_path)["cg_db"]
     stepped = conversion_gain(step_path)["cg_db"]
-    if not os.path.isfile(bias_path):
-        raise MeasureError(f"{bias_path}: no such file")
-    try:
-        vb_nominal, vb_step = (float(word) for word in open(bias_path).read().split())
-    except ValueError:
-        raise MeasureError(f"{bias_path}: expected two numbers, VB at each code")
+    vb_nominal, vb_step = read_values(bias_path, 2)
     change = vb_step - vb_nominal
-    if not abs(change) >= 1e-3:
+    if abs(change) < 1e-3:
         raise MeasureError(f"{bias_path}: VB moved {1e3 * change:.3g} mV, too little for a slope")
     return {"cg_vb_slope_db_per_v": (stepped - nominal) / change,
             "vb_trim_step_mv": 1e3 * change}
@@ -195,18 +191,23 @@ def startup(path, reference=None, step=1e-12):
     return figures
 
 
-def read_value(path):
-    """One number alone in a text file."""
+def read_values(path, count):
+    """Exactly `count` finite numbers in a text file."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     words = open(path).read().split()
     try:
-        value = float(words[0]) if len(words) == 1 else math.nan
+        values = [float(word) for word in words] if len(words) == count else []
     except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise MeasureError(f"{path}: expected one number")
-    return value
+        values = []
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: expected {count} number(s)")
+    return values
+
+
+def read_value(path):
+    """One number alone in a text file."""
+    return read_values(path, 1)[0]
 
 
 def crossings(grid, signal, level, rising):
@@ -379,6 +380,7 @@ def main(argv):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -109,7 +109,6 @@ def test_unknown_subcircuit_fails(tmp_path):
 
 def test_measure_command_reads_the_raw_from_the_run_folder(tmp_path):
     # the raw file is named in the run folder, the netlist by its own path
-
     run_folder = tmp_path / "run"
     run_folder.mkdir()
     write_raw(run_folder / "ratings.raw", waveforms())
