@@ -253,8 +253,8 @@ CI over its time aim
   tighter than the figures need: 10 ps moves them by at most 0.03 mV, 0.02 dB and
   0.2 ps (single runs against 2 ps, review row W4) and cuts the loft and conv runs to
   about a third. CI now takes 44 minutes. What is left is about 16800 s of single-core
-  runs, and the start-up runs, bound by the LO edges rather than the cap, start last
-  because signoff follows the order of the locked rows. Open, listed as ci_time.
+  runs, and the start-up runs, whose steps the cap does not set, start last because
+  signoff follows the order of the locked rows. Open, listed as ci_time.
 
 Open rows
 ---------

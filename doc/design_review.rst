@@ -493,11 +493,12 @@ Cases from the review of the first cut
      - minor
      - CI took 1828 s of spec checks, with startup at about 12 minutes a corner.
      - startup steps at 5 ps with a 10 ps maximum. The 2 ps step cap of loft, conv and
-       switching is now 10 ps and ripple's 5 ps: loft ran 66 s against 182 s (tt, seed 1)
-       with its figure 0.03 mV apart, conv 93 s against 297 s (ss_cold) 0.02 dB apart,
-       switching's edge and shift figures within 0.2 ps and ripple's within 0.1 dB at tt
-       and 0.08 dB at ss_cold. Startup's runs are bound by the LO edges, not the cap (the
-       same 890 s at 20 ps).
+       switching is now 10 ps and ripple's 5 ps. In scratch runs of the sign-off decks,
+       one at a time, loft ran 66 s against 182 s (tt, seed 1) with its figure 0.03 mV
+       apart, conv 93 s against 297 s (ss_cold) 0.02 dB apart, switching's edge and
+       shift figures stayed within 0.2 ps and ripple's within 0.1 dB at tt and 0.08 dB
+       at ss_cold. Start-up with a 20 ps cap took 891 s alone at ff_cold, no faster than
+       its 10 ps run under CI's load (890 s), so the cap does not set its steps.
      - the CI log
      - `.ci/run` on a clean clone of the commit named in the README, section Results:
        2658 s (44 minutes), 2390 s of them the spec checks, against 59 minutes before.
