@@ -64,3 +64,61 @@ crossings: layout
 	done
 	signoff sim $(CROSS) startup --corner tt --at lo_delay=500n --out build/crossings/late_lo \
 	  2>&1 | tee build/crossings/late_lo.log
+
+# the transistor two-tone, once outside CI (doc/twotone.rst): tt and ss_cold at -25 and
+# -20 dBm per tone (EMF per half 25.15 and 44.72 mV), each run in its own folder with its
+# log; the two levels of a corner run side by side, so at most 2 jobs
+.PHONY: twotone
+TWOTONE_CORNERS := tt ss_cold
+TWOTONE_LEVELS := m25:25.15m m20:44.72m
+twotone: SHELL := /bin/bash
+twotone: .SHELLFLAGS := -o pipefail -c
+twotone: layout
+	mkdir -p build/twotone
+	@failed=; \
+	for corner in $(TWOTONE_CORNERS); do \
+	  running=; \
+	  for level in $(TWOTONE_LEVELS); do \
+	    name=$${corner}_$${level%%:*}; \
+	    command="signoff sim signoff/ebemix.toml twotone --corner $$corner --at rf_emf=$${level#*:} -j 1 --out build/twotone/$$name"; \
+	    { echo "+ $$command"; date -u; time $$command; } 2>&1 | tee build/twotone/$$name.log & \
+	    running="$$running $$!:$$name"; \
+	  done; \
+	  for job in $$running; do wait $${job%%:*} || failed="$$failed $${job#*:}"; done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "twotone failed:$$failed"; exit 1; fi
+
+# the datasheet's plots, outside CI (doc/datasheet.rst): the runs they read go to
+# build/plots with their logs, then one script a plot; CORNER_VALUES is the values.csv
+# of a sign-off run, and the two-tone plot reads the runs of make twotone
+.PHONY: plots
+PLOTS := build/plots
+PLOT_JOBS ?= 3
+RF_SWEEP := 825meg,850meg,875meg,900meg,925meg,950meg,975meg,1000meg
+CORNER_VALUES ?= build/signoff/ebemix/spec/values.csv
+# signoff sim exits 1 when a row misses its limit, as the sidebands at ss_cold and the
+# start-up overshoot do, so 1 is let through; each plot script fails on a waveform that
+# is missing or ends before its tran's stop time
+PLOT_SIM = signoff sim signoff/ebemix.toml
+PLOT_STATUS = test $${PIPESTATUS[0]} -le 1
+plots: SHELL := /bin/bash
+plots: picture
+	$(PYTHON) doc/plots/conversion_gain_corners.py $(CORNER_VALUES)
+	mkdir -p $(PLOTS)
+	$(PLOT_SIM) conv --corner tt --at rf_hz=$(RF_SWEEP) -j $(PLOT_JOBS) --out $(PLOTS)/conv_sweep \
+	  2>&1 | tee $(PLOTS)/conv_sweep.log; $(PLOT_STATUS)
+	for corner in tt ss_cold; do \
+	  $(PLOT_SIM) ripple --corner $$corner -j 1 --out $(PLOTS)/ripple_$$corner \
+	    2>&1 | tee $(PLOTS)/ripple_$$corner.log; $(PLOT_STATUS) || exit 1; \
+	done
+	$(PLOT_SIM) startup --corner tt -j 1 --out $(PLOTS)/startup_tt \
+	  2>&1 | tee $(PLOTS)/startup_tt.log; $(PLOT_STATUS)
+	$(PYTHON) doc/plots/conversion_gain_frequency.py $(PLOTS)/conv_sweep
+	$(PYTHON) doc/plots/if_spectrum.py tt=$(PLOTS)/ripple_tt/spec/ripple/tt/ripple.dat \
+	  ss_cold=$(PLOTS)/ripple_ss_cold/spec/ripple/ss_cold/ripple.dat
+	$(PYTHON) doc/plots/vb_startup.py $(PLOTS)/startup_tt/spec/startup/tt/startup.dat \
+	  $(PLOTS)/startup_tt/spec/startup/tt/startup_reference.dat
+	$(PLOT_SIM) model --corner tt -j 1 --out $(PLOTS)/model_tt 2>&1 | tee $(PLOTS)/model_tt.log; \
+	  $(PLOT_STATUS)
+	$(PYTHON) doc/plots/two_tone.py $(PLOTS)/model_tt/spec/model/tt build/twotone/tt_m25 \
+	  build/twotone/tt_m20 --corner tt

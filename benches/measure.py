@@ -89,16 +89,20 @@ def lo_feedthrough(path, window=20e-9, step=1e-12):
 
 
 def sidebands(path, modulation_hz=SUPPLY_TONE_HZ, window=100e-9, step=1e-12):
+    """IF over its larger supply sideband, in a run's last window."""
+    time, (ifp, ifn) = load(path, 2)
+    start, stop = last_window(time, window)
+    grid, (ifp, ifn) = uniform(time, [ifp, ifn], start, stop, step)
+    return sideband_figures(grid, ifp - ifn, modulation_hz)
+
+
+def sideband_figures(grid, difference, modulation_hz=SUPPLY_TONE_HZ):
     """IF over its larger supply sideband, split into AM and PM parts.
 
     With u+ and u- the upper and lower sidebands over the carrier, the AM index is
     |u+ + conj(u-)| and the PM index |u+ - conj(u-)|; each part's sideband is half
     its index.
     """
-    time, (ifp, ifn) = load(path, 2)
-    start, stop = last_window(time, window)
-    grid, (ifp, ifn) = uniform(time, [ifp, ifn], start, stop, step)
-    difference = ifp - ifn
     carrier = tone(grid, difference, IF_HZ)
     if abs(carrier) == 0:
         raise MeasureError("no IF carrier in the window")

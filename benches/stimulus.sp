@@ -1,9 +1,12 @@
 * Ebemix bench stimulus around the top level, VDD is the bench's own
 
-* RF 900 MHz from two 50 ohm halves, EMF per half 4.472 mV for -40 dBm available
-.param rf_emf=4.472m
-VRFP RFPS 0 SIN(0 {rf_emf} 900meg)
-VRFN RFNS 0 SIN(0 {-rf_emf} 900meg)
+* RF 900 MHz from two 50 ohm halves, EMF per half 4.472 mV for -40 dBm available;
+* rf2_emf adds a second tone for a two-tone run
+.param rf_emf=4.472m rf_hz=900meg rf2_emf=0 rf2_hz=910meg
+VRFP RFPS RF2P SIN(0 {rf_emf} {rf_hz})
+VRFN RFNS RF2N SIN(0 {-rf_emf} {rf_hz})
+VRF2P RF2P 0 SIN(0 {rf2_emf} {rf2_hz})
+VRF2N RF2N 0 SIN(0 {-rf2_emf} {rf2_hz})
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 

@@ -228,6 +228,70 @@ Output pole
   A 40 um follower gave a 386 MHz output pole at tt. The follower is now 120 um at
   0.13 um length, 478 MHz at ss_hot.
 
+Model
+-----
+
+Drain terms too narrow and a linear buffer
+  The first model fitted the drain terms over +-40 mV and took the buffer as linear. It
+  matched the transistors' conversion gain within 0.17 dB at every corner, but its IIP3
+  was +10.7 to +11.7 dBm against -0.36 dBm from the transistor two-tone at tt
+  (doc/twotone.rst). A copy of that run which also wrote the IF core nodes gave +1.2 dBm
+  there, so most of the gap sits on the output side: at -25 dBm a tone each IF node
+  swings about 60 mV a tone. The model now fits each gate coefficient as a cubic in
+  drain voltage over +-120 mV, with every cross term to third order, bends the loads by
+  their swept I-V, and takes the buffer's cubic from a two-tone block run. Its IIP3 is
+  +2.2 dBm at tt and -1.8 dBm at ss_cold (model bench, 4-corner sim of 2026-12-25),
+  against -0.36 and -5.66 dBm on the transistors at -25 dBm a tone.
+
+  The model is still 2.5 dB (tt) and 3.9 dB (ss_cold) optimistic. With VB from an ideal
+  source the transistor core's IIP3 moved by 0.4 dB only (plain ngspice copy of the tt
+  two-tone), so the VB path is not the rest. The gate node is linear in the model, while
+  the transistors' pull-up and gate capacitance bend with the gate voltage, and the
+  gate itself holds products 67 dB below its RF at -25 dBm; we have not shown that this
+  is the rest. The transistor record stands in signoff/pending as iip3_transistor.
+
+Supply term from the LO delay alone
+  With the supply reaching the model only through VB and the LO buffer's delay, the
+  model's sidebands were 45.2 dB at tt and 40.3 dB at ss_cold, against 44.2 and 30.2 dB
+  on the transistors (ripple of 500 ns). Adding each gate's waveform at 20 mV more VDD,
+  less the LO's shift and VB's step, made the kick drivers move the gates' edges and
+  plateaus, but gave 40.0 dB (PM 40.4) at tt, where the transistors show almost no PM
+  (63.6 dB). The kick drivers also move the pull-up's release, which sets the instant of
+  the held RF sample and turns most of the edges' phase shift back. The model now takes
+  the switch's rate at the stepped supply too. It reads 55.3 dB at tt (AM 55.8, PM 80.5)
+  and 27.1 dB at ss_cold (AM 38.6, PM 27.7), against the transistors' AM 45.1 and PM
+  63.6 dB at tt and AM 35.9 and PM 31.6 dB at ss_cold (model fitted again from the block
+  runs of the model bench at tt and ss_cold, 2026-12-25). The split now follows the
+  transistors', but the tt AM part is 11 dB low, which points at VB's path: the frozen
+  AC run gives 0.7 mV of VB for the 20 mV tone, the running ripple deck 1.09 mV. No row
+  reads the model's sidebands.
+
+  The step of 20 mV lasts the last 10 ns of the running block, too short for the LO
+  buffer's and the bias generator's slow networks to follow; a run at a steady 20 mV
+  more VDD gave the same sidebands within 0.4 dB.
+
+A planted slip that raised the intercept
+  The first planted transconductor slip drew the quad's devices at 0.13 um. At the
+  same VB they carried less than half the current (IF nodes at 0.93 V at tt), the gain
+  fell to 5.5 dB, and the model's IIP3 rose to +4.8 dBm at tt and +1.2 dBm at ss_cold,
+  because the IF swing that sets the intercept shrank. The planted slip is now a quad
+  drawn 1.5 times too wide: the IF nodes sit at 0.36 V at tt, and the model reads
+  -2.7 dBm at tt and -3.9 dBm at ss_cold (patched copies, model bench at tt and
+  ss_cold, 2026-12-25).
+
+Switch sweeps in the quad's deck
+  The copies of the pull-up and pull-down were first swept in the deck that holds the
+  extracted quad, so every point solved the quad as well. In the fault copy the quad
+  needed gmin stepping at each point and the block run did not end. The switches now
+  have a deck of their own.
+
+Layout script tied to one length
+  layout/quad.py wrote the transconductor's finger pitch as 0.64 um and started its
+  gate strap at a fixed 2.5 um, both right for 0.26 um only. A copy drawn at 0.13 um
+  left every transconductor gate unconnected. The pitch is now the length plus the
+  PCell's 0.38 um poly space, and the strap starts at the gate bar's end. The quad's
+  shapes are unchanged on every layer (XOR of the GDS before and after).
+
 Benches
 -------
 
@@ -246,6 +310,23 @@ VB not settled in the conversion window
   when the LO load appears and the loop restores it over about 200 ns. The first conv
   deck read 7.15 dB in a window ending at 120 ns against 7.38 dB at 240 ns (tt run of a
   400 ns conv deck). The conv, ripple and switching decks now run 240, 260 and 200 ns.
+
+Ripple window holds VB's settling
+  The ripple deck's 100 ns window (160 to 260 ns) still held the end of VB's settling
+  from the operating point, and its drift put lines at every multiple of 10 MHz around
+  the IF. With the tone set to zero, copies of the tt and ss_cold decks read 44.8 dB and
+  37.7 dB of "sideband rejection" and 2.80 mV of VB tone (plain ngspice, 2026-12-25).
+  Subtracting such a run from the one with the tone was tried first, but at ss_cold the
+  two runs drift apart by up to 0.1 rad of IF phase, so the difference still held
+  settling. The deck now runs 500 ns and reads the last 100 ns: a copy at ss_cold with
+  no tone reads 79.1 dB, and with the tone tt gives 44.2 dB (AM 45.1, PM 63.6) and
+  ss_cold 30.2 dB (AM 35.9, PM 31.6) against 44.9 and 35.0 dB before (ripple at tt and
+  ss_cold, signoff sim of 2026-12-25).
+
+Two-tone window
+  The transistor two-tone read IIP3 0.7 dB (tt) and 1.3 dB (ss_cold) low in a window
+  ending at 300 ns, because VB's settling leaks into the 90 and 120 MHz bins as well.
+  Windows from 400 ns on agree within 0.1 dB, so the deck runs 600 ns.
 
 CI over its time aim
   With the extracted quad, `.ci/run` took 59 minutes on 8 cores against a 30 minute aim,
@@ -277,7 +358,7 @@ gate_rise              263 ps at tt, 635 ps at ss_cold              Kicked PMOS 
                                                                     weak, Pass device above
                                                                     the oxide rating, Gate
                                                                     coupling after the change
-gate_fall              144 ps at tt, 378 ps at ss_hot               Slow gate fall
+gate_fall              224 ps at tt, 378 ps at ss_hot               Slow gate fall
 gate_coupling          -2.21 dB at tt, -2.53 dB at ff_cold          Gate coupling after the
                                                                     change
 lo_delay_slow          62.0 ps at ss_cold                           Input stage in weak

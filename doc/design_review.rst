@@ -10,7 +10,7 @@ change: the first reading (T1 to T8) covered a follower edge assist, which scrat
 and T1 showed cannot work at ss_cold, and the second (U1 to U9) covered the kicked
 pull-up that was built. The second reading started before the change was committed and
 its findings were taken in afterwards. The readers ran no circuit simulator; their
-arithmetic scripts are not part of the project. W1 to W6 are cases raised at the review
+arithmetic scripts are not part of the project. W1 to W8 are cases raised at the review
 of the first cut's sign-off run.
 
 Each row names the test or run that covers it and its result. "Run" is the sign-off run
@@ -144,15 +144,24 @@ First round and the second reading of the plan
      - A model with constant g1 and g3 misses the gate sweeping through weak
        inversion at each edge.
      - LPTV model along the running gate waveform.
-     - model bench
-     - Not run yet: the model is not built. The switching bench already shows that
-       the gm(t) form alone is about 3.6 dB low (R2, C3).
+     - model bench at every CI corner (model_agreement), and the transistor two-tone at
+       tt against the model's IIP3, outside CI (`make twotone`)
+     - The model (README, The model) takes g1, g2 and g3 along each gate's running
+       waveform and the gate node's charge through its switch's conductance. Its gain is
+       within 0.03 to 0.17 dB of a fresh transistor run at every corner (4-corner sim of
+       the model bench, 2026-12-25). Its IIP3 at tt is +2.2 dBm against -0.36 dBm from the
+       transistor two-tone at -25 dBm a tone (doc/twotone.rst): 2.5 dB apart, not within
+       1 dB. A miss, listed as iip3_transistor with the analysis in the design notes.
    * - R14
      - minor
      - A -20 dBm two-tone puts about 180 mV on each IF side near the knees.
      - Output nonlinearity fitted per corner in the model.
      - transistor two-tone at ss_cold, outside CI
-     - Not run yet; listed with the model.
+     - The model bends each drain by a cubic fitted over +-120 mV, the loads by their
+       swept I-V and the buffer by a cubic from a two-tone block run, all at the corner.
+       At ss_cold it reads -1.8 dBm against -5.66 and -5.12 dBm from the transistor
+       two-tone at -25 and -20 dBm a tone, which misses the specification's -3 dBm. Not
+       met; listed as iip3_transistor.
    * - R15
      - minor
      - CI time estimated at 13 to 25 minutes with schematics.
@@ -526,4 +535,26 @@ Cases from the review of the first cut
      - ripple and conv at every CI corner
      - Run (README, Results): VB tone 1.48 mV at tt, 3.87 mV at ss_hot, 4.57 mV at
        ss_cold and 1.00 mV at ff_cold; slope -23.0, 9.0, 26.3 and -23.4 dB/V at the same
-       corners.
+       corners. Those VB tones read part of VB's settling (W7); the 500 ns deck gives
+       1.09 mV at tt and 2.52 mV at ss_cold.
+   * - W7
+     - serious
+     - The ripple deck's window starts while VB is still settling from its operating
+       point. Its drift puts lines at 90 and 110 MHz and at 10 MHz on VB, so the sideband
+       figure, its AM and PM split and VB's tone (W6) read part of the settling.
+     - ripple runs 500 ns and reads its last 100 ns.
+     - ripple at every CI corner, and a copy of the ss_cold deck with no tone
+     - With no tone the old deck read 44.8 dB at tt and 37.7 dB at ss_cold, the new one
+       79.1 dB at ss_cold. With the tone the new deck gives 44.2 dB at tt (AM 45.1, PM
+       63.6) and 30.2 dB at ss_cold (AM 35.9, PM 31.6), against 44.9 and 35.0 dB before
+       (signoff sim, 2026-12-25). The row was already pending and stays so.
+   * - W8
+     - moderate
+     - A model whose IIP3 is not checked against the transistors can pass the IIP3 row
+       while the circuit misses it.
+     - The transistor two-tone at tt and ss_cold, recorded outside CI, and the model's
+       IIP3 side by side in the datasheet; the gap is an open item.
+     - `make twotone` and the model bench
+     - The first model read +10.7 dBm at ss_cold, the transistors -5.66 dBm. The drain,
+       load and buffer terms brought the model to -1.8 dBm; the rest of the gap is open
+       (iip3_transistor).

@@ -94,17 +94,18 @@ def gate_bar(x, y_activ, fingers, pitch, length, up, tied=False):
     return middle
 
 
-def nmos_half(width, length, fingers, x, y, y_tap, y_bar, y_tie, pitch, dummy):
+def nmos_half(width, length, fingers, x, y, y_tap, y_bar, y_tie, dummy):
     # Sources strapped down to the tap row; a dummy's gate bar and drains go there too.
     cell = place("nmos", {"w": width, "l": "%gu" % length, "ng": str(fingers)}, x, y)
     columns = strips(cell, x)
+    pitch = length + FINGER_SPACE
     middle = gate_bar(x, y_bar, fingers, pitch, length, True, dummy)
     for number, cx in enumerate(columns):
         if number % 2 == 0 or dummy:
             wire_v("Metal1", cx, y_tap + 0.5, y + 0.5, 0.16)
     if dummy:
         wire_v("Metal1", columns[0], y_tie, middle + 0.15, 0.16)
-    return columns, middle
+    return columns, middle, x + 0.34 + (fingers - 1) * pitch + length
 
 
 # Floorplan, in um
@@ -114,6 +115,7 @@ DRAIN = {1: "IFPC", 4: "IFPC", 2: "IFNC", 3: "IFNC"}
 PHASE = {1: "LOA", 2: "LOA", 3: "LOB", 4: "LOB"}
 LEFT, RIGHT = -14.5, len(ORDER) * PITCH + 0.5
 SPINE = 6.15         # column offset of the gate spine
+FINGER_SPACE = 0.38  # poly pitch less the gate length in the PCells
 
 Y_IF = {"IFPC": -3.0, "IFNC": -3.8}
 Y_TAP_T = -2.0       # substrate tie under the transconductors
@@ -160,20 +162,20 @@ for slot, index in enumerate(ORDER):
     spine = x + SPINE
 
     # transconductor half, 19 um in 4 fingers
-    columns, middle = nmos_half("19u", 0.26, 4, x, Y_T, Y_TAP_T, Y_T + 4.75, Y_T + 4.0, 0.64,
-                                index == 0)
+    columns, middle, bar_end = nmos_half("19u", 0.26, 4, x, Y_T, Y_TAP_T, Y_T + 4.75, Y_T + 4.0,
+                                         index == 0)
     if index != 0:
-        box("Metal1", x + 2.5, middle - 0.15, spine + 0.15, middle + 0.15)
+        box("Metal1", bar_end - 0.02, middle - 0.15, spine + 0.15, middle + 0.15)
         via(spine, middle, "Metal1", "Metal2")
         for cx in columns[1::2]:
             via(cx, Y_T + 0.5, "Metal1", "Metal2")
-        wire_h("Metal2", columns[1] - 0.15, columns[3] + 0.15, Y_T + 0.5)
+        wire_h("Metal2", columns[1] - 0.15, columns[-2] + 0.15, Y_T + 0.5)
         wire_v("Metal2", columns[1], Y_IF[DRAIN[index]], Y_T + 0.5)
         via(columns[1], Y_IF[DRAIN[index]], "Metal2", "Metal3")
 
     # pull-down half, 4 um in 2 fingers
-    columns, middle = nmos_half("4u", 0.13, 2, x, Y_N, Y_TAP_N, Y_N + 2.0, Y_N + 1.5, 0.51,
-                                index == 0)
+    columns, middle, _ = nmos_half("4u", 0.13, 2, x, Y_N, Y_TAP_N, Y_N + 2.0, Y_N + 1.5,
+                                   index == 0)
     if index != 0:
         box("Metal1", x + 0.34, middle - 0.15, x + 3.0, middle + 0.15)
         via(x + 2.8, middle, "Metal1", "Metal2")
@@ -185,7 +187,7 @@ for slot, index in enumerate(ORDER):
     # pull-up half in the n-well on VB, 32 um in 8 fingers
     cell = place("pmos", {"w": "32u", "l": "0.13u", "ng": "8"}, x, Y_P)
     columns = strips(cell, x)
-    middle = gate_bar(x, Y_P, 8, 0.51, 0.13, False, index == 0)
+    middle = gate_bar(x, Y_P, 8, 0.13 + FINGER_SPACE, 0.13, False, index == 0)
     for number, cx in enumerate(columns):
         if number % 2 == 0 or index == 0:
             wire_v("Metal1", cx, Y_P + 3.5, Y_TAP_P + 0.5, 0.16)

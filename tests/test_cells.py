@@ -1,4 +1,4 @@
-"""The core's transconductor size, repeated where a schematic must stand alone."""
+"""Device sizes repeated where a schematic or a model block must stand alone."""
 import os
 import re
 
@@ -18,3 +18,8 @@ def test_replica_and_switching_copy_match_the_quad():
     assert quad[0] == "sg13_lv_nmos"
     assert device_line("cells/vb_bias.sp", r"^XMR SENSE VB ") == quad
     assert device_line("benches/switching.sp", r"^XQ QD QG ") == quad
+
+
+def test_model_switch_copies_match_the_lo_inverter():
+    assert device_line("model/switches.sp", r"^XPU ") == device_line("cells/quad.sp", r"^XMP G K ")
+    assert device_line("model/switches.sp", r"^XPD ") == device_line("cells/quad.sp", r"^XMN G LO ")

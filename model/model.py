@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+"""Ebemix model figures at one corner, as a signoff command bench.
+
+The blocks are simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the model's
+parameters are fitted from them, the SystemVerilog model runs in Icarus for its
+conversion gain and a two-tone test, and a fresh transistor run of the whole mixer
+gives the conversion gain that the model is held to. Any failed step exits non-zero.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import fit  # noqa: E402
+import measure  # noqa: E402
+import twotone  # noqa: E402
+
+# model runs: a 20 ns settle, then whole 10 ns periods of every tone
+SETTLE_PS = 20000
+CG_WINDOW_PS = 40000
+TWO_TONE_WINDOW_PS = 100000
+TWO_TONE_DBM = -30.0
+SIDEBAND_WINDOW_PS = 100000
+SUPPLY_TONE_V = 0.02
+CG_EMF = 4.472e-3
+DRAIN_OFFSETS = tuple(0.03 * step for step in range(-4, 5))
+LOAD_SPAN = 0.15
+SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|aborted|"
+                         r"interrupted due to error|unable to open|no such command", re.I | re.M)
+
+
+class ModelError(Exception):
+    pass
+
+
+def environment():
+    try:
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"signoff's environment is incomplete: {error}") from None
+
+
+def write_deck(folder, template, name, tokens):
+    """A deck from a template in model/ or benches/, its tokens filled in."""
+    text = open(os.path.join(ROOT, template)).read()
+    for token, value in tokens.items():
+        text = text.replace(f"@{token}@", str(value))
+    leftover = re.search(r"@[A-Z_]+@", text)
+    if leftover:
+        raise ModelError(f"{template}: token {leftover.group(0)} has no value")
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def simulate(folder, name):
+    """One ngspice run in the corner's folder; its log must be free of errors."""
+    log_path = os.path.join(folder, name + ".log")
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    text = open(log_path, errors="replace").read()
+    found = SPICE_ERROR.search(text)
+    if status != 0 or found:
+        reason = found.group(0).strip() if found else f"exit status {status}"
+        raise ModelError(f"{name}: ngspice failed ({reason}); see {log_path}")
+    return text
+
+
+def block_decks(folder, header, netlist, vdd):
+    common = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "VDD": vdd}
+    write_deck(folder, "model/running.sp", "running",
+               dict(common, VDD_STEP=fit.SUPPLY_STEP, STEP_START=fit.SUPPLY_RAMP[0],
+                    STEP_END=fit.SUPPLY_RAMP[1], STOP=fit.STEPPED_WINDOW[1]))
+    simulate(folder, "running")
+    running = fit.running_waveforms(os.path.join(folder, "running.dat"))
+
+    # drain levels around the running IF nodes' mean
+    centre = float(np.mean([running["ifp"], running["ifn"]]))
+    levels = [centre + offset for offset in DRAIN_OFFSETS]
+    np.savetxt(os.path.join(folder, "levels.txt"), levels)
+    step = DRAIN_OFFSETS[1] - DRAIN_OFFSETS[0]
+    write_deck(folder, "model/blocks_dc.sp", "blocks_dc",
+               dict(common, VD_LOW=f"{levels[0]:.6f}", VD_HIGH=f"{levels[-1] + step / 10:.6f}",
+                    VD_STEP=f"{step:.6f}", LOAD_LOW=f"{centre - LOAD_SPAN:.6f}",
+                    LOAD_HIGH=f"{centre + LOAD_SPAN:.6f}"))
+    simulate(folder, "blocks_dc")
+    write_deck(folder, "model/switches.sp", "switches", common)
+    simulate(folder, "switches")
+    write_deck(folder, "model/blocks_ac.sp", "blocks_ac", common)
+    simulate(folder, "blocks_ac")
+    write_deck(folder, "model/buffer.sp", "buffer", common)
+    simulate(folder, "buffer")
+
+
+def run_model(folder, name, emf_first, emf_second, window_ps, supply=0.0,
+              tables="model_tables.txt"):
+    """One Icarus run of the model; returns time, IF difference and RF pin difference."""
+    folder = os.path.abspath(folder)
+    executable = os.path.join(folder, "model.vvp")
+    if not os.path.isfile(executable):
+        status = subprocess.run(
+            ["iverilog", "-g2012", "-o", executable, os.path.join(HERE, "ebemix.sv"),
+             os.path.join(HERE, "ebemix_bench.sv")], capture_output=True, text=True)
+        if status.returncode != 0:
+            raise ModelError(f"iverilog failed: {status.stderr.strip()}")
+    out = os.path.join(folder, name + ".txt")
+    arguments = ["vvp", "-n", executable, f"+scalars={folder}/model_scalars.txt",
+                 f"+tables={folder}/{tables}", f"+out={out}", f"+start={SETTLE_PS}",
+                 f"+stop={SETTLE_PS + window_ps}", f"+emf1={emf_first:.9e}",
+                 f"+emf2={emf_second:.9e}", f"+supply={supply:.9e}"]
+    status = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        log.write(status.stdout + status.stderr)
+    if status.returncode != 0 or "FATAL" in status.stdout + status.stderr:
+        raise ModelError(f"model run {name} failed; see {folder}/{name}.log")
+    data = fit.read_table(out, 3)
+    if data.shape[0] != window_ps:
+        raise ModelError(f"model run {name} wrote {data.shape[0]} samples, not {window_ps}")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def model_gain(folder, name="model_cg", tables="model_tables.txt"):
+    time, output, pins = run_model(folder, name, CG_EMF, 0.0, CG_WINDOW_PS, tables=tables)
+    grid = time - time[0]
+    return 20 * math.log10(abs(measure.tone(grid, output, measure.IF_HZ))
+                           / abs(measure.tone(grid, pins, measure.RF_HZ)))
+
+
+def model_intercept(folder):
+    emf = 10 ** ((TWO_TONE_DBM - twotone.available_dbm(1.0)) / 20)
+    time, output, _ = run_model(folder, "model_twotone", emf, emf, TWO_TONE_WINDOW_PS)
+    return twotone.intercept(time - time[0], output, 100e6, 110e6, TWO_TONE_DBM)
+
+
+def model_sidebands(folder):
+    """The supply tone's sidebands on the model's IF, as the ripple bench applies it."""
+    time, output, _ = run_model(folder, "model_ripple", CG_EMF, 0.0, SIDEBAND_WINDOW_PS,
+                                supply=SUPPLY_TONE_V)
+    return measure.sideband_figures(time - time[0], output)
+
+
+def transistor_gain(folder, header, netlist):
+    lines = [
+        "Ebemix conversion gain, a fresh run for the model's agreement",
+        f".include {header}", f".include {netlist}",
+        f".include {ROOT}/cells/core.sp", f".include {ROOT}/cells/ebemix.sp",
+        f".include {ROOT}/benches/stimulus.sp",
+        "VDD VDD 0 {vdd}",
+        ".save v(IFP) v(IFN) v(RFP) v(RFN)",
+        ".control", "set num_threads=1", "tran 1p 240n 0 10p",
+        "wrdata conv.dat v(IFP) v(IFN) v(RFP) v(RFN)", ".endc", ".end"]
+    with open(os.path.join(folder, "conv.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    simulate(folder, "conv")
+    return measure.conversion_gain(os.path.join(folder, "conv.dat"))["cg_db"]
+
+
+def main():
+    try:
+        folder, header, netlist, vdd = environment()
+        block_decks(folder, header, netlist, vdd)
+        scalars, tables, feedthrough = fit.parameters(folder, vdd)
+        fit.write(folder, scalars, tables, feedthrough)
+        gain = model_gain(folder)
+
+        # the same model with the gate nodes never pinned by their switches, so the gate
+        # carries k_c v_rf throughout and holds no RF sample
+        tables["rate"][:] = 0.0
+        tables["rate_supply"][:] = 0.0
+        fit.write(folder, scalars, tables, feedthrough, "model_tables_unpinned.txt")
+        unpinned = model_gain(folder, "model_cg_unpinned", "model_tables_unpinned.txt")
+        linearity = model_intercept(folder)
+        sidebands = model_sidebands(folder)
+        reference = transistor_gain(folder, header, netlist)
+    except (ModelError, fit.FitError, measure.MeasureError, ValueError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
+    figures = {"iip3_dbm": linearity["iip3_dbm"], "cg_err_db": abs(gain - reference),
+               "cg_model_db": gain, "cg_transistor_db": reference,
+               "held_sample_db": gain - unpinned,
+               "im3_low_dbc": linearity["im3_low_dbc"], "im3_high_dbc": linearity["im3_high_dbc"],
+               "sideband_rej_db": sidebands["sideband_rej_db"], "am_rej_db": sidebands["am_rej_db"],
+               "pm_rej_db": sidebands["pm_rej_db"]}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -137,10 +137,55 @@ kicked pull-up"). And the replica in vb_bias sees VB on its gate, while the core
 settle from 8 mV above it at ff_cold to 57 mV below it at ss_hot (switching bench,
 plateau_mv).
 
+## The model
+
+model/ebemix.sv is a real-number SystemVerilog model of the mixer that Icarus runs with
+a 1 ps step, and model/ebemix_bench.sv drives it with one or two RF tones and an
+optional supply tone. It is linear periodically time-varying around the running
+circuit. Each gate node holds a charge q = C(t) v with
+
+    dq/dt = C_c dv_rf/dt - g_sw(t) q / C(t)
+
+where C_c is the RF coupling capacitor, C(t) the gate node's capacitance and g_sw(t) the
+conductance of the pull-up and pull-down along the running LO period. The gate's
+departure u from its running waveform, that RF charge plus the shares of VB's and VDD's
+ripple that reach it, drives the transconductor as
+
+    i = g1(t) u + g2(t) u^2 + g3(t) u^3 + gds(t) dv_d + gds2(t) dv_d^2 + g1d(t) u dv_d
+
+with coefficients taken along the running gate waveform, so they sweep through weak
+inversion at each edge. The IF nodes are the loads and the IF capacitance as a common
+and a differential RC, the LO feedthrough rides on them as the running circuit's own
+IF waveform, and the buffer is a gain with one pole. The supply moves VB (a gain and a
+lead), the LO edges (the LO phases' delay), and the gates' edges, plateaus and
+releases beyond that (the kick drivers), and it reaches the drains through the loads.
+
+model/model.py is the command bench `model`. At each corner it simulates the blocks
+through signoff's header and netlist, the drawn quad extracted: the running mixer with
+the RF at zero, whose VDD steps 20 mV up for its last 10 ns, the quad's DC transfer at
+nine drain levels and its loads' I-V, copies of the pull-up and pull-down over gate and
+drain, small-signal runs with the LO held in each state (RF pins to gates, the IF nodes,
+the buffer and VB against VDD), and the buffer under a two-tone. model/fit.py turns these into the model's parameters. The model then
+runs for its conversion gain (-40 dBm), a two-tone at -30 dBm a tone (900 and 910
+MHz, products at 90 and 120 MHz IF) and the 20 mV supply tone, and a fresh transistor
+run of the whole mixer gives the conversion gain that the model is compared with. No
+figure of the whole circuit is fitted into the model. model/twotone.py computes the
+intercept, referred to the 100 ohm source's available power per tone, for the model
+and for the transistor two-tone that `make twotone` records outside CI.
+
+Beside its two rows the bench prints the model's sidebands for the ripple bench's tone
+and held_sample_db, the gain that the RF sample held at each pull-up release adds: the
+model run again with the switches' conductance set to zero, so that each gate carries
+its coupled RF throughout, loses that much gain. The model's gain agrees with the
+transistors at every corner, but its IIP3 reads 2.5 to 3.9 dB above the transistor
+two-tone, and its sidebands, though split into AM and PM as the transistors' are, are
+11 dB high at tt and 3 dB low at ss_cold; both are open (Design notes, Model).
+
 ## Set-up
 
-The project needs ngspice 45 and KLayout with the IHP SG13G2 PDK under `PDK_ROOT`,
-Python 3 with NumPy, pytest and the klayout module, and signoff, the sign-off command installed on the design machines.
+The project needs ngspice 45, KLayout and Icarus Verilog with the IHP SG13G2 PDK under
+`PDK_ROOT`, Python 3 with NumPy, pytest and the klayout module (matplotlib too for `make
+plots`), and signoff, the sign-off command installed on the design machines.
 signoff runs the benches at every corner and holds each figure to the specification.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failure stands in signoff/pending.
@@ -151,6 +196,8 @@ that every failure stands in signoff/pending.
 | `make test` | CI: the quad's GDS and its two-rule check, `signoff run` on every configuration in signoff/, then the unit tests |
 | `make crossings` | the crossings, once outside CI (doc/crossings.rst) |
 | `make picture` | doc/quad_layout.png from the GDS |
+| `make twotone` | the transistor two-tone at tt and ss_cold, once outside CI (doc/twotone.rst) |
+| `make plots` | the datasheet's plots and the runs they draw from (after `make twotone`) |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -165,13 +212,15 @@ tones are harmonics of 100 MHz, so a window of whole 10 ns periods gives exact D
 |---|---|---|
 | conv | benches/conv.sp | conversion gain over the last 40 ns of 240 ns, supply power, and the gain's slope against VB from a second run at trim code 111 |
 | loft | benches/loft.sp | LO feedthrough, RF source at zero, last 20 ns of 160 ns |
-| ripple | benches/ripple.sp | sideband rejection for 20 mV at 10 MHz on VDD, with its AM and PM parts and VB's 10 MHz tone |
+| ripple | benches/ripple.sp | sideband rejection for 20 mV at 10 MHz on VDD, with its AM and PM parts and VB's 10 MHz tone, last 100 ns of 500 ns |
 | vbloop | benches/vbloop.sp | VB loop phase margin, LO frozen in each state and stopped, and the follower's inner loop |
 | startup | benches/startup.sp | VB and IF settling after a 100 ns VDD ramp, against a run started in steady state |
 | noise | benches/noise.sp | DSB noise figure, an estimate from .noise with the quad frozen in each state |
 | gainterms | benches/gainterms.sp | gain budget terms with the quad frozen |
 | switching | benches/switching.sp | switching term from the running gates, gate rise and fall, their shifts for 20 mV more VDD, and the core's device ratings |
 | quad | benches/quad.sp | RF to gate coupling of the drawn quad, its four gates' spread (signoff/quad.toml) |
+| model | model/model.py | the model's IIP3 and its conversion gain against a fresh transistor run, with the model's sidebands and the share of the gain that the held RF sample gives (see The model) |
+| twotone | benches/twotone.sp | transistor two-tone at 900 and 910 MHz, IIP3 over the last 100 ns of 600 ns; recorded by `make twotone`, no row |
 | *_block | benches/blocks/*.sp | each block alone with its neighbours' loads |
 
 benches/ebemix.benches.toml lists the cells and benches, and both signoff/ebemix.toml
@@ -183,12 +232,16 @@ LU.b and the wide-metal spacing on the quad's GDS, tested on small drawn cases t
 tests/cases/make_cases.py builds; the PDK's DRC deck runs the same rules in signoff.
 
 The planted faults are patches that signoff applies to a copy of the project:
-tests/faults/miller_compensation.patch (fails vb_phase_margin) and
-tests/faults/quad_wiring.patch (fails the quad's LVS).
+tests/faults/miller_compensation.patch (fails vb_phase_margin),
+tests/faults/transconductor_width.patch (the quad's transconductors drawn 1.5 times too wide, fails
+iip3_model) and tests/faults/quad_wiring.patch (fails the quad's LVS).
 
 ## Documents
 
 doc/design_review.rst holds the design review's findings and what covers each.
 doc/design_notes.rst records each design failure met so far, with its cause and fix.
-doc/crossings.rst records the crossings run. doc/quad_layout.png shows the drawn quad
-(drawn by doc/quad_layout.py).
+doc/datasheet.rst is the datasheet: pins, operating conditions, every row at every
+corner with its source and run, the crossings and the two-tone record, and the changes
+from the published circuit. Its plots are PNGs in doc/, each drawn by a script in
+doc/plots/ (doc/quad_layout.py for the layout). doc/crossings.rst records the crossings
+run and doc/twotone.rst the transistor two-tone.
