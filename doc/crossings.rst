@@ -114,4 +114,4 @@ fixed mismatch seeds at ss_hot, the lowest-gain CI corner of the first cut:
 9.54 dB (sigma 0.043 dB) against 9.45 dB without mismatch, and the supply power 6.86 to
 7.04 mW.
 
-Not run: the transistor two-tone at tt and ss_cold, which waits for the model.
+The transistor two-tone at tt and ss_cold is recorded in doc/twotone.rst.

@@ -73,9 +73,10 @@ Performance
 -----------
 
 Every figure in this section comes from ``.ci/run`` (``make test``, which runs
-``signoff run`` on each configuration) on a clean clone of commit "Review and notes: the
-start-up step-cap run is compared as it was made, not as a proof of what bounds it"
-(6dd2e95). The whole-mixer testbenches simulate the quad from its extracted layout and
+``signoff run`` on each configuration) on a clean clone of commit "Real-number model of
+the mixer with its command bench, fit and tests; transistor two-tone record; a
+transconductor-width fault that fails the model's IIP3; ripple reads a settled window;
+datasheet with its plots" (bd2e8a3, 2026-12-25). The whole-mixer testbenches simulate the quad from its extracted layout and
 the other blocks as schematics with estimated wire capacitance. signoff's table marks
 every figure of this configuration "on the schematic", because three of its four cells
 are simulated as schematics. The block testbenches simulate their block's schematic, and
@@ -107,7 +108,7 @@ row                              limit         tt     ss_hot  ss_cold  ff_cold  
 conversion gain, dB              at least 5    8.57   9.45    12.05    8.47     mixer   met
 conversion gain at tt alone, dB  at least 5    8.57                             mixer   met
 LO feedthrough, mV peak diff.    at most 10    4.06   5.75    8.73     4.01     mixer   met
-supply sideband rejection, dB    at least 40   44.93  34.51   34.97    45.71    mixer   **not met**, pending
+supply sideband rejection, dB    at least 40   44.21  31.74   30.23    46.65    mixer   **not met**, pending
 VB loop phase margin, deg        at least 50   58.5   59.6    69.4     59.4     mixer   met
 VB start-up settle, ns           at most 1000  640    790     900      540      mixer   met
 VB start-up overshoot, %         at most 10    14.8   7.8     19.3     21.7     mixer   **not met**, pending
@@ -130,8 +131,8 @@ mixer in the same bench.
 ===============================  ============  =====  ======  =======  =======  ======  ====================
 row                              limit         tt     ss_hot  ss_cold  ff_cold  source  status
 ===============================  ============  =====  ======  =======  =======  ======  ====================
-input IIP3, dBm                  at least -3   2.18   1.19    -1.77    3.23     model   met on the model
-input IIP3, dBm (stretch)        at least 3    2.18   1.19    -1.77    3.23     model   not met, stretch
+input IIP3, dBm                  at least -3   2.17   1.19    -1.78    3.23     model   met on the model
+input IIP3, dBm (stretch)        at least 3    2.17   1.19    -1.78    3.23     model   not met, stretch
 model against transistors, dB    at most 0.5   0.03   0.07    0.05     0.17     model   met
 ===============================  ============  =====  ======  =======  =======  ======  ====================
 
@@ -177,7 +178,7 @@ pull-down. The conversion gain, which these budgets protect, is met at all four 
 .. figure:: conversion_gain_corners.png
 
    Conversion gain at each corner, with the quad extracted, from the values.csv of the
-   CI run of commit 6dd2e95 named above. Drawn by
+   CI run of commit bd2e8a3 named above. Drawn by
    ``python3 doc/plots/conversion_gain_corners.py VALUES`` with that file as VALUES.
 
 Conversion gain against frequency
@@ -201,43 +202,37 @@ from 25 to 200 MHz, and above 100 MHz it falls with the core's IF pole near 300 
 Supply rejection
 ----------------
 
-A 20 mV, 10 MHz tone on VDD reaches the IF through the gain (VB and the kick amplitude
-follow the supply) and through the phase (the LO buffer's delay and the swing of LOA
-and LOB follow it too). The specification asks for sidebands at 90 and 110 MHz at least
-40 dB below the IF at every corner. The row is met at tt and ff_cold and missed by about
-5 dB at the slow corners. The ripple testbench also prints the AM and PM parts of each
-figure and VB's 10 MHz line. The table below is from the runs of the spectrum figure,
-whose sideband figures equal the CI run's.
+A 20 mV, 10 MHz tone on VDD reaches the IF through the gain (VB, the kick amplitude and
+the drains follow the supply) and through the phase (the LO buffer's delay, the kick
+drivers' edges and the instant at which each pull-up lets go of its gate). The
+specification asks for sidebands at 90 and 110 MHz at least 40 dB below the IF at every
+corner. The row is met at tt and ff_cold and missed by 8 to 10 dB at the slow corners,
+where the PM part sets it. The ripple testbench reads the last 100 ns of a 500 ns run,
+after VB has settled from its operating point.
 
-=======  =========  =======  =======  ============
-corner   sidebands  AM part  PM part  VB at 10 MHz
-=======  =========  =======  =======  ============
-tt       44.9 dB    51.9 dB  46.8 dB  1.48 mV
-ss_cold  35.0 dB    53.5 dB  35.3 dB  4.57 mV
-=======  =========  =======  =======  ============
+=======  =========  =======  =======  ============  ======================
+corner   sidebands  AM part  PM part  VB at 10 MHz  model, sidebands
+=======  =========  =======  =======  ============  ======================
+tt       44.2 dB    45.1 dB  63.6 dB  1.09 mV       55.3 dB
+ss_hot   31.7 dB    35.4 dB  34.3 dB  1.65 mV       31.1 dB
+ss_cold  30.2 dB    35.9 dB  31.6 dB  2.52 mV       27.1 dB
+ff_cold  46.6 dB    64.4 dB  47.8 dB  0.56 mV       47.5 dB
+=======  =========  =======  =======  ============  ======================
 
-Note that the ripple testbench's 100 ns window (160 to 260 ns) still holds the end of
-VB's settling from the operating point. VB's 10 ns mean moves by about 6 mV at tt and 10
-mV at ss_cold inside the window, and this puts lines at each multiple of 10 MHz around
-the IF, the 90 and 110 MHz lines included. To see how much, we ran copies of the two
-runs' decks with the VDD source's tone set to zero, in plain ngspice on 2026-12-25. With
-no tone at all they read 44.8 dB at tt and 37.7 dB at ss_cold, and VB's 10 MHz line
-reads 2.80 mV and 2.45 mV. Subtracting the runs without the tone from those with it, as
-complex amplitudes, leaves 43.6 dB at tt (AM 44.4 dB, PM 64.4 dB) and 30.4 dB at ss_cold
-(AM 42.8 dB, PM 31.1 dB), and a VB line of 1.36 mV and 2.15 mV. The table gives the
-testbench's figures, which are the ones that sign-off judges. Its AM and PM split and
-its VB line are not reliable until the window starts after VB has settled.
+The model's column is its supply term for the same tone (section Linearity and the
+model). It follows the transistors within 3 dB at three corners and reads 11 dB high at
+tt, where it misses part of the AM.
 
 .. figure:: if_spectrum.png
 
-   Spectrum of v(IFP) - v(IFN) over the last 100 ns of the ripple testbench, 20 mV at
-   10 MHz on VDD, against the IF at 100 MHz, with the lines at 90, 100 and 110 MHz in
-   red. The other lines near the IF come from VB's settling in the window. From
+   Spectrum of v(IFP) - v(IFN) over the last 100 ns of the ripple testbench as it stood
+   at commit 6dd2e95 (window 160 to 260 ns), 20 mV at 10 MHz on VDD, against the IF at
+   100 MHz, with the lines at 90, 100 and 110 MHz in red. The other lines near the IF
+   come from VB's settling in that window, which the testbench now avoids. From
    ``signoff sim signoff/ebemix.toml ripple --corner tt -j 1 --out build/plots/ripple_tt``
-   and the same command at ss_cold (``--out build/plots/ripple_ss_cold``) on 2026-12-25,
-   quad extracted, on the same tree as the sweep above. Both reproduce the CI figures.
-   Drawn by ``python3 doc/plots/if_spectrum.py tt=TT ss_cold=SS_COLD`` with each run's
-   ripple.dat. ss_hot and ff_cold were not run.
+   and the same command at ss_cold on 2026-12-25, quad extracted. Drawn by
+   ``python3 doc/plots/if_spectrum.py tt=TT ss_cold=SS_COLD`` with each run's
+   ripple.dat. It was not redrawn from the 500 ns testbench.
 
 Start-up
 --------
@@ -278,8 +273,8 @@ also ran on 16 fixed mismatch seeds at ss_hot (Crossings, section "Mismatch and 
 cases"). It spans 9.34 to 9.54 dB with a sigma of 0.043 dB, against 9.45 dB without
 mismatch. The start-up cases of that section (a 10 ns and a 1 us supply ramp, and the
 LO starting 500 ns late) settle within 700 ns, and VB overshoots by 9.95 % (1 us ramp)
-to 14.8 % (10 ns ramp). The transistor two-tone at tt and ss_cold is not covered in this
-draft.
+to 14.8 % (10 ns ramp). The transistor two-tone at tt and ss_cold is in section
+Linearity and the model.
 
 Linearity and the model
 -----------------------
@@ -301,26 +296,29 @@ dB higher at tt and 3.4 to 3.9 dB higher at ss_cold.
 =======  =================  ===================  ===================
 corner   model, -30 dBm     transistors, -25     transistors, -20
 =======  =================  ===================  ===================
-tt       2.18 dBm           -0.36 dBm            -0.73 dBm
-ss_cold  -1.77 dBm          -5.66 dBm            -5.12 dBm
+tt       2.17 dBm           -0.36 dBm            -0.73 dBm
+ss_cold  -1.78 dBm          -5.66 dBm            -5.12 dBm
 =======  =================  ===================  ===================
 
-Most of the nonlinearity is on the output side. At -25 dBm a tone each IF node swings
-about 60 mV a tone, and the IF core nodes alone give +1.2 dBm at tt, so the buffer costs
-about 1.6 dB. The slow corner's higher gain puts more swing on the same nodes, which is
-why its intercept is lower. The miss at ss_cold is an open item of the design, and the
-remaining gap between model and transistors is not traced yet (Design notes, Model).
+At tt most of the nonlinearity is on the output side: at -25 dBm a tone each IF node
+swings about 60 mV a tone, the IF core nodes alone give +1.2 dBm, and the buffer costs
+about 1.6 dB. At ss_cold the intercept hardly follows the gain (Design notes, IIP3 below
+the specification at ss_cold), so most of its third order comes before the IF nodes,
+where the model is linear in the RF charge on the gate. The miss at ss_cold is an open
+item of the design.
 
-The model's supply term does not reproduce the transistors' sidebands yet: it reads
-40.0 dB at tt and 26.3 dB at ss_cold, against the transistors' 43.6 and 30.4 dB with
-the AM and PM parts split differently. Use the ripple testbench's figures for the
-supply.
+The model's supply term gives the sidebands within 3 dB of the transistors at ss_hot,
+ss_cold and ff_cold, but 11 dB too high a rejection at tt (section Supply rejection), so
+the ripple testbench's figures stand for the supply.
 
 .. figure:: two_tone.png
 
    The model's fundamental (100 MHz) and third-order product (90 MHz) at IFP - IFN
    against the available power of each of two tones at 900 and 910 MHz at tt, with the
-   transistor runs of doc/twotone.rst as points.
+   transistor runs of doc/twotone.rst as points. The model's parameters are those that
+   the model bench fitted at tt in the CI run named in section Performance. Drawn by
+   ``python3 doc/plots/two_tone.py MODEL_RUN build/twotone/tt_m25 build/twotone/tt_m20``
+   with that run's folder spec/model/tt as MODEL_RUN, which runs the model at each level.
 
 Changes from the published circuit
 ----------------------------------
@@ -386,6 +384,6 @@ Drawn quad
 
    The drawn quad, rendered by ``make picture`` (KLayout with the PDK's layer
    properties) from the GDS that ``make layout`` writes. The picture was drawn with the
-   layout of commit 322cdf6 and not redrawn, because the layout script of commit
-   6dd2e95 writes the same shapes (the XOR of all layers of the two GDS files is
+   layout of commit 322cdf6 and not redrawn, because the layout scripts of commits
+   6dd2e95 and bd2e8a3 write the same shapes (the XOR of all layers of the GDS files is
    empty).

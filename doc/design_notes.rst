@@ -250,6 +250,17 @@ Drain terms too narrow and a linear buffer
   gate itself holds products 67 dB below its RF at -25 dBm; we have not shown that this
   is the rest. The transistor record stands in signoff/pending as iip3_transistor.
 
+IIP3 below the specification at ss_cold
+  The transistor two-tone gives -5.66 dBm at ss_cold at -25 dBm a tone (doc/twotone.rst)
+  against the specification's -3 dBm, which the model (-1.8 dBm) does not show. Three
+  changes were tried on copies of that run (plain ngspice on its run.sp and netlist,
+  2026-12-25): the IF buffer's current sources twice as wide gave -5.95 dBm with 0.1 dB
+  less IF; trim code 000 (12.5 % less replica current) gave -5.17 dBm with 0.9 dB less
+  IF; loads of 1.5 kOhm in place of 2 kOhm gave -5.12 dBm with 1.4 dB less IF. The
+  intercept hardly follows the gain, so at ss_cold most of the third order comes before
+  the IF nodes, on the gate side, where the model is linear in the RF charge. Not
+  traced further; open as iip3_transistor.
+
 Supply term from the LO delay alone
   With the supply reaching the model only through VB and the LO buffer's delay, the
   model's sidebands were 45.2 dB at tt and 40.3 dB at ss_cold, against 44.2 and 30.2 dB
@@ -335,7 +346,11 @@ CI over its time aim
   0.2 ps (single runs against 2 ps, review row W4) and cuts the loft and conv runs to
   about a third. CI now takes 44 minutes. What is left is about 16800 s of single-core
   runs, and the start-up runs, whose steps the cap does not set, start last because
-  signoff follows the order of the locked rows. Open, listed as ci_time.
+  signoff follows the order of the locked rows. The model bench then added a command
+  of about 10 minutes a corner, which its planted fault runs again at every corner, and
+  the ripple deck now runs 500 ns in place of 260 ns: `.ci/run` took 46 minutes (2750 s
+  on a clean clone of the commit named in the README, with three niced scratch runs
+  beside it for part of the time). Open, listed as ci_time.
 
 Open rows
 ---------
@@ -347,7 +362,7 @@ behind each one.
 =====================  ===========================================  ==========================
 row                    best figure (extracted quad, CI corners)     attempts above
 =====================  ===========================================  ==========================
-supply_sidebands       34.5 dB at ss_hot, 35.0 dB at ss_cold        Supply sidebands from the
+supply_sidebands       31.7 dB at ss_hot, 30.2 dB at ss_cold        Supply sidebands from the
                                                                     pulse timing, Pass device
                                                                     above the oxide rating,
                                                                     Supply sidebands with the
@@ -364,4 +379,6 @@ gate_coupling          -2.21 dB at tt, -2.53 dB at ff_cold          Gate couplin
 lo_delay_slow          62.0 ps at ss_cold                           Input stage in weak
                                                                     inversion, Split gate bias
 lo_delay_supply        2.62 ps for 20 mV at ss_cold                 Split gate bias
+iip3_transistor        -5.66 dBm at ss_cold, transistor two-tone    IIP3 below the
+                       at -25 dBm a tone (outside CI)               specification at ss_cold
 =====================  ===========================================  ==========================

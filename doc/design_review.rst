@@ -147,11 +147,11 @@ First round and the second reading of the plan
      - model bench at every CI corner (model_agreement), and the transistor two-tone at
        tt against the model's IIP3, outside CI (`make twotone`)
      - The model (README, The model) takes g1, g2 and g3 along each gate's running
-       waveform and the gate node's charge through its switch's conductance. Its gain is
-       within 0.03 to 0.17 dB of a fresh transistor run at every corner (4-corner sim of
-       the model bench, 2026-12-25). Its IIP3 at tt is +2.2 dBm against -0.36 dBm from the
-       transistor two-tone at -25 dBm a tone (doc/twotone.rst): 2.5 dB apart, not within
-       1 dB. A miss, listed as iip3_transistor with the analysis in the design notes.
+       waveform and the gate node's charge through its switch's conductance. Run: its gain
+       is within 0.03 to 0.17 dB of a fresh transistor run at every corner. Its IIP3 at tt
+       is +2.17 dBm against -0.36 dBm from the transistor two-tone at -25 dBm a tone
+       (doc/twotone.rst): 2.5 dB apart, not within 1 dB. A miss, listed as
+       iip3_transistor with the analysis in the design notes.
    * - R14
      - minor
      - A -20 dBm two-tone puts about 180 mV on each IF side near the knees.
@@ -159,9 +159,11 @@ First round and the second reading of the plan
      - transistor two-tone at ss_cold, outside CI
      - The model bends each drain by a cubic fitted over +-120 mV, the loads by their
        swept I-V and the buffer by a cubic from a two-tone block run, all at the corner.
-       At ss_cold it reads -1.8 dBm against -5.66 and -5.12 dBm from the transistor
-       two-tone at -25 and -20 dBm a tone, which misses the specification's -3 dBm. Not
-       met; listed as iip3_transistor.
+       Run: at ss_cold it reads -1.78 dBm against -5.66 and -5.12 dBm from the transistor
+       two-tone at -25 and -20 dBm a tone, which misses the specification's -3 dBm. Three
+       changes on copies (buffer current, trim code, loads) moved the transistors' figure
+       by 0.5 dB at most, and it hardly follows the gain, so at ss_cold the third order
+       comes mostly before the IF nodes. Not met; listed as iip3_transistor.
    * - R15
      - minor
      - CI time estimated at 13 to 25 minutes with schematics.

@@ -44,6 +44,15 @@ of the model (row iip3_model); tt is 2.3 to 2.6 dB above it. The intercept moves
 grows 10.7 dB for 5 dB at tt, 8.9 dB at ss_cold), so these are figures at these levels,
 not a small-signal extrapolation.
 
+Against the model
+-----------------
+
+The model bench fits the real-number model at each corner and runs its own two-tone at
+-30 dBm a tone. In the CI run named in the README, section Results, it reads +2.17 dBm
+at tt and -1.78 dBm at ss_cold, 2.5 dB and 3.4 to 3.9 dB above the figures above. At
+ss_cold the transistors miss the specification's -3 dBm while the model meets it. The
+design notes (section Model) hold what was tried on the model and on the circuit.
+
 Checks on the method
 --------------------
 

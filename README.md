@@ -47,9 +47,10 @@ Top ports, in this order: `ebemix VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM2 TRI
 
 Every locked row runs on the extracted quad, with the other blocks as schematics, so each
 corner column below is an extracted figure. The figures come from `.ci/run` on a clean
-clone of commit "The gain's slope against VB from a second conv run at trim code 111, so
-that every CI corner prints it" (2026-12-25), which writes them to
-build/signoff/ebemix/spec/values.csv and to each bench's run folder there. The first
+clone of commit "Real-number model of the mixer with its command bench, fit and tests;
+transistor two-tone record; a transconductor-width fault that fails the model's IIP3;
+ripple reads a settled window; datasheet with its plots" (2026-12-25), which writes them
+to build/signoff/ebemix/spec/values.csv and to each bench's run folder there. The first
 cut's column is its own sign-off run of 2026-12-24 (schematic, NMOS pass kicked above
 VDD), at its worst corner. LO feedthrough is the worst of 16 fixed mismatch seeds at each
 corner.
@@ -59,17 +60,20 @@ corner.
 | conversion gain, dB | at least 5 | 8.57 | 9.45 | 12.05 | 8.47 | 6.11 | met |
 | supply power, mW | at most 12 | 9.65 | – | – | – | 5.85 | met (tt only) |
 | LO feedthrough, mV, worst of 16 seeds | at most 10 | 4.06 | 5.75 | 8.73 | 4.01 | 6.11 | met |
-| supply sideband rejection, dB | at least 40 | 44.9 | 34.5 | 35.0 | 45.7 | 25.2 | **not met**, pending |
-| its AM part, dB | | 51.9 | 48.9 | 53.5 | 58.2 | 27.2 | printed |
-| its PM part, dB | | 46.8 | 35.7 | 35.3 | 48.1 | 29.8 | printed |
-| VB's 10 MHz tone, mV | | 1.48 | 3.87 | 4.57 | 1.00 | – | printed |
+| supply sideband rejection, dB | at least 40 | 44.2 | 31.7 | 30.2 | 46.6 | 25.2 | **not met**, pending |
+| its AM part, dB | | 45.1 | 35.4 | 35.9 | 64.4 | 27.2 | printed |
+| its PM part, dB | | 63.6 | 34.3 | 31.6 | 47.8 | 29.8 | printed |
+| VB's 10 MHz tone, mV | | 1.09 | 1.65 | 2.52 | 0.56 | – | printed |
 | gain slope against VB, dB/V | | -23.0 | 9.0 | 26.3 | -23.4 | – | printed |
 | VB loop phase margin, deg, worst LO state | at least 50 | 58.5 | 59.6 | 69.4 | 59.4 | 86.0 | met |
 | VB start-up settle, ns | at most 1000 | 640 | 790 | 900 | 540 | 460 | met |
 | VB start-up overshoot, % | at most 10 | 14.8 | 7.8 | 19.3 | 21.7 | 23.8 | **not met**, pending |
 | IF start-up settle, ns | at most 1000 | 550 | 520 | 800 | 470 | 350 | met |
 | DSB noise figure, dB (stretch) | at most 13 | 25.7 | 25.0 | 22.3 | 26.3 | 12.9 | not met, stretch |
-| IIP3 and model agreement | see specification | – | – | – | – | – | model not built, pending |
+| input IIP3, dBm, model | at least -3 | 2.17 | 1.19 | -1.78 | 3.23 | – | met on the model |
+| IIP3, dBm, model (stretch) | at least 3 | 2.17 | 1.19 | -1.78 | 3.23 | – | not met, stretch |
+| model's gain against the transistors, dB | at most 0.5 | 0.03 | 0.07 | 0.05 | 0.17 | – | met |
+| IIP3, dBm, transistor two-tone at -25 dBm a tone (outside CI) | | -0.36 | – | -5.66 | – | – | below -3 at ss_cold, open |
 
 The noise figure is an estimate from .noise with the quad frozen, and with the LO
 frozen the kicked pull-up sits in its weak state with V_SG = VB, a channel that the
@@ -82,7 +86,7 @@ Design rows of the project's own configuration, same run:
 |---|---|---|---|---|---|---|
 | largest oxide voltage of a core device, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | met |
 | lowest n+ diffusion, V | at least -0.3 | -0.042 | -0.045 | -0.047 | -0.029 | met |
-| highest p+ over its n-well, V | at most 0.3 | 0.044 | 0.000 | 0.031 | 0.038 | met |
+| highest p+ over its n-well, V | at most 0.3 | 0.044 | 0.000 | 0.030 | 0.038 | met |
 | follower gate window, LO stopped / running, V | at least 0.15 | 0.236 / 0.233 | 0.294 / 0.292 | 0.193 / 0.189 | 0.184 / 0.180 | met |
 | VB inner loop phase margin, deg | at least 50 | 90.0 | 88.8 | 71.8 | 93.5 | met |
 | amplifier tail V_SD, V | at least 0.15 | 0.231 | 0.261 | 0.179 | 0.204 | met |
@@ -97,20 +101,22 @@ Design rows of the project's own configuration, same run:
 The switching bench also prints, for 20 mV more VDD, the mean gate-edge shift (-4.6 ps at
 tt, -8.6 ps at ss_hot, -8.0 ps at ss_cold, -2.9 ps at ff_cold), the release shift (-3.4,
 -4.3, -5.1, -2.7 ps) and the plateau shift (0.8, 11.6, 13.6, 0.0 mV). The slow corners
-lose the sidebands through the PM part, as these shifts show. The VB path is small
-against it at tt, where the 10 MHz tone on VB times the gain's slope against VB gives an AM
-sideband near -54 dB (1.48 mV and 23 dB/V make 0.034 dB of gain swing, an AM index of
-0.39 %). The slope changes sign between the corners, as does the gate's plateau against
-VB (above it at tt and ff_cold, below it at the slow corners); we have not traced the
-mechanism. At ss_cold the same product predicts about -43 dB, while the measured AM part
-is 53.5 dB, so other AM paths cancel part of the VB term there. Which ones was not run
-down either.
+lose the sidebands through the PM part, as these shifts show. VB's own path is small: at
+tt its 1.09 mV tone times the gain's slope against VB (23 dB/V) is 0.025 dB of gain
+swing, an AM sideband near -57 dB against the measured AM part of 45.1 dB, and at ss_cold
+2.52 mV times 26.3 dB/V gives about -48 dB against 35.9 dB. The slope changes sign
+between the corners, as does the gate's plateau against VB (above it at tt and ff_cold,
+below it at the slow corners); we have not traced the mechanism. The model's supply term,
+built from block runs, gives 31.1 dB at ss_hot, 27.1 dB at ss_cold and 47.5 dB at
+ff_cold, within 3 dB of these figures, but 55.3 dB at tt, where its AM part is 11 dB
+short.
 
 The quad alone (`signoff run signoff/quad.toml`) is DRC clean and matches its schematic
 in LVS, with 9414 um2 of area; its own row, the spread of the four gates' RF coupling,
 is at most 0.03 dB against 0.1 dB. The crossings are in doc/crossings.rst. Figures that
 miss a limit or a design budget are listed with their reasons in signoff/pending. The
-LPTV model and the datasheet are not built yet.
+datasheet, doc/datasheet.rst, gathers these figures with the model's, the transistor
+two-tone and the plots.
 
 ## The gate node
 
@@ -165,11 +171,12 @@ through signoff's header and netlist, the drawn quad extracted: the running mixe
 the RF at zero, whose VDD steps 20 mV up for its last 10 ns, the quad's DC transfer at
 nine drain levels and its loads' I-V, copies of the pull-up and pull-down over gate and
 drain, small-signal runs with the LO held in each state (RF pins to gates, the IF nodes,
-the buffer and VB against VDD), and the buffer under a two-tone. model/fit.py turns these into the model's parameters. The model then
-runs for its conversion gain (-40 dBm), a two-tone at -30 dBm a tone (900 and 910
-MHz, products at 90 and 120 MHz IF) and the 20 mV supply tone, and a fresh transistor
-run of the whole mixer gives the conversion gain that the model is compared with. No
-figure of the whole circuit is fitted into the model. model/twotone.py computes the
+the buffer and VB against VDD), and the buffer under a two-tone. model/fit.py turns
+these into the model's parameters. The model then runs for its conversion gain (-40
+dBm), a two-tone at -30 dBm a tone (900 and 910 MHz, products at 90 and 120 MHz IF) and
+the 20 mV supply tone, and a fresh transistor run of the whole mixer gives the
+conversion gain that the model is compared with. No figure of the whole circuit is
+fitted into the model. model/twotone.py computes the
 intercept, referred to the 100 ohm source's available power per tone, for the model
 and for the transistor two-tone that `make twotone` records outside CI.
 
@@ -178,8 +185,9 @@ and held_sample_db, the gain that the RF sample held at each pull-up release add
 model run again with the switches' conductance set to zero, so that each gate carries
 its coupled RF throughout, loses that much gain. The model's gain agrees with the
 transistors at every corner, but its IIP3 reads 2.5 to 3.9 dB above the transistor
-two-tone, and its sidebands, though split into AM and PM as the transistors' are, are
-11 dB high at tt and 3 dB low at ss_cold; both are open (Design notes, Model).
+two-tone, and its sideband rejection, though split into AM and PM as the transistors'
+is, reads 11 dB high at tt and 3 dB low at ss_cold; both are open (Design notes,
+Model).
 
 ## Set-up
 
