@@ -91,7 +91,7 @@ def gate_bar(x, y_activ, fingers, pitch, length, up, tied=False):
         cx = start + number * 0.36
         box("Cont", cx - 0.08, middle - 0.08, cx + 0.08, middle + 0.08)
     box("Metal1", x + 0.07 if tied else left, middle - 0.15, right, middle + 0.15)
-    return middle
+    return middle, right
 
 
 def nmos_half(width, length, fingers, x, y, y_tap, y_bar, y_tie, dummy):
@@ -99,13 +99,13 @@ def nmos_half(width, length, fingers, x, y, y_tap, y_bar, y_tie, dummy):
     cell = place("nmos", {"w": width, "l": "%gu" % length, "ng": str(fingers)}, x, y)
     columns = strips(cell, x)
     pitch = length + FINGER_SPACE
-    middle = gate_bar(x, y_bar, fingers, pitch, length, True, dummy)
+    middle, bar_end = gate_bar(x, y_bar, fingers, pitch, length, True, dummy)
     for number, cx in enumerate(columns):
         if number % 2 == 0 or dummy:
             wire_v("Metal1", cx, y_tap + 0.5, y + 0.5, 0.16)
     if dummy:
         wire_v("Metal1", columns[0], y_tie, middle + 0.15, 0.16)
-    return columns, middle, x + 0.34 + (fingers - 1) * pitch + length
+    return columns, middle, bar_end
 
 
 # Floorplan, in um
@@ -187,7 +187,7 @@ for slot, index in enumerate(ORDER):
     # pull-up half in the n-well on VB, 32 um in 8 fingers
     cell = place("pmos", {"w": "32u", "l": "0.13u", "ng": "8"}, x, Y_P)
     columns = strips(cell, x)
-    middle = gate_bar(x, Y_P, 8, 0.13 + FINGER_SPACE, 0.13, False, index == 0)
+    middle, _ = gate_bar(x, Y_P, 8, 0.13 + FINGER_SPACE, 0.13, False, index == 0)
     for number, cx in enumerate(columns):
         if number % 2 == 0 or index == 0:
             wire_v("Metal1", cx, Y_P + 3.5, Y_TAP_P + 0.5, 0.16)

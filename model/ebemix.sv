@@ -2,8 +2,8 @@
 // Each transconductor's gate runs along the waveform that the LO buffer and its
 // inverter give it, and the RF reaches the gate through its coupling capacitor onto
 // a node whose switch conductance changes over the LO period. The drain current is
-// a cubic in the gate's departure from that waveform, with coefficients that follow
-// the waveform, and the IF nodes, the buffer and the supply paths are linear.
+// a cubic in the gate's and the drain's departures from their running values, with
+// coefficients that follow the waveform; the loads and the buffer bend as cubics.
 // Every parameter is read from files that the block simulations of one corner give.
 `timescale 1ps/1fs
 
@@ -19,7 +19,8 @@ module ebemix_model #(
 );
 
   localparam int COLUMNS = 15;
-  localparam int GATE = 0, SHARE = 1, RATE = 2, CAPACITANCE = 3;
+  // column 0 holds the running gate waveform itself, which the equations below never need
+  localparam int SHARE = 1, RATE = 2, CAPACITANCE = 3;
   localparam int G1 = 4, G2 = 5, G3 = 6, GDS = 7, GDS2 = 8, GDS3 = 9, G1D = 10, G1DD = 11,
                  G2D = 12, SUPPLY = 13, RATE_SUPPLY = 14;
 
@@ -134,6 +135,8 @@ module ebemix_model #(
     vb_dev = vb_supply_gain * supply + vb_supply_lead_s * supply_slope;
     phase = (time_s - lo_delay_per_volt * supply) / LO_PERIOD;
     phase = (phase - $floor(phase)) * PHASES;
+    drain_p = common_dev + differential_dev / 2;
+    drain_n = common_dev - differential_dev / 2;
 
     for (device = 0; device < 4; device++) begin
       // gate node: C(t) v = q, dq/dt = C_c drf/dt - g(t) v
@@ -146,8 +149,7 @@ module ebemix_model #(
                  + lookup(device, SHARE, phase) * vb_dev + lookup(device, SUPPLY, phase) * supply;
 
       // drain current's departure from its running value
-      drain_dev = (device == 0 || device == 3) ? common_dev + differential_dev / 2
-                                               : common_dev - differential_dev / 2;
+      drain_dev = (device == 0 || device == 3) ? drain_p : drain_n;
       current[device] = lookup(device, G1, phase) * gate_dev
                         + lookup(device, G2, phase) * gate_dev * gate_dev
                         + lookup(device, G3, phase) * gate_dev * gate_dev * gate_dev
@@ -161,8 +163,6 @@ module ebemix_model #(
 
     // IF nodes: M1 and M4 draw from IFPC, M2 and M3 from IFNC; the loads bring the supply
     // and bend with the drain's swing
-    drain_p = common_dev + differential_dev / 2;
-    drain_n = common_dev - differential_dev / 2;
     side_p = current[0] + current[3] - load_quadratic * drain_p * drain_p
              - load_cubic * drain_p * drain_p * drain_p;
     side_n = current[1] + current[2] - load_quadratic * drain_n * drain_n

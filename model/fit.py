@@ -1,14 +1,17 @@
 """Parameters of the Ebemix model from its block simulations."""
 import math
 import os
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import measure  # noqa: E402
 
 LO_HZ = 800e6
 PHASES = 1250
 TRANSCONDUCTORS = 4
-# RF pin, LO phase and drain side of M1..M4
-RF_PIN = ("p", "n", "p", "n")
+# LO phase and drain side of M1..M4
 LO_PHASE = ("a", "a", "b", "b")
 DRAIN_SIDE = ("p", "n", "n", "p")
 TABLE_COLUMNS = ("gate", "share", "rate", "capacitance", "g1", "g2", "g3", "gds", "gds2", "gds3",
@@ -141,7 +144,7 @@ def single_pole(gain, frequency):
 
 
 class Grid2:
-    """Bilinear look-up of a table on a regular grid, with derivative along the first axis."""
+    """Bilinear look-up of a table on a regular grid."""
 
     def __init__(self, first, second, values):
         self.first, self.second, self.values = first, second, values
@@ -201,13 +204,6 @@ def transconductor_coefficients(paths, levels):
     return tables
 
 
-def device_of(phase, side):
-    for index in range(TRANSCONDUCTORS):
-        if LO_PHASE[index] == phase and DRAIN_SIDE[index] == side:
-            return index
-    raise FitError(f"no transconductor in phase {phase} on side {side}")
-
-
 def along(grid, coefficients, levels, gate, drain):
     """The current's Taylor coefficients in gate and drain voltage along a running waveform.
 
@@ -247,37 +243,31 @@ def buffer_cubic(path, first_hz=100e6, second_hz=110e6, window=100e-9, step=1e-1
     For y = b1 x + b3 x^3 the product at 2 f1 - f2 is 3/4 b3 X1^2 conj(X2), and what the
     input already holds there passes through b1, so it is taken out first.
     """
-    data = read_table(path, 8)
-    time = data[:, 0]
-    stop = math.floor(time[-1] / 10e-9 + 1e-6) * 10e-9
-    grid = stop - window + step * np.arange(int(round(window / step)))
-    if grid[0] < time[0]:
-        raise FitError(f"{path}: the run is shorter than its window")
-    inputs = np.interp(grid, time, data[:, 1]) - np.interp(grid, time, data[:, 3])
-    outputs = np.interp(grid, time, data[:, 5]) - np.interp(grid, time, data[:, 7])
-
-    def phasor(signal, frequency):
-        return 2.0 * np.mean(signal * np.exp(-2j * math.pi * frequency * (grid - grid[0])))
+    time, (core_p, core_n, out_p, out_n) = measure.load(path, 4)
+    start, stop = measure.last_window(time, window)
+    grid, (core_p, core_n, out_p, out_n) = measure.uniform(
+        time, [core_p, core_n, out_p, out_n], start, stop, step)
+    inputs, outputs = core_p - core_n, out_p - out_n
 
     product_hz = 2 * first_hz - second_hz
-    first, second = phasor(inputs, first_hz), phasor(inputs, second_hz)
+    first = measure.tone(grid, inputs, first_hz)
+    second = measure.tone(grid, inputs, second_hz)
     if abs(first) == 0 or abs(second) == 0:
         raise FitError(f"{path}: the buffer's input holds no two-tone")
-    linear = phasor(outputs, first_hz) / first
-    cubic = ((phasor(outputs, product_hz) - linear * phasor(inputs, product_hz))
+    linear = measure.tone(grid, outputs, first_hz) / first
+    cubic = ((measure.tone(grid, outputs, product_hz)
+              - linear * measure.tone(grid, inputs, product_hz))
              / (0.75 * first ** 2 * np.conj(second)))
     return float((cubic / linear).real)
 
 
-def running_waveforms(path, start=RUNNING_WINDOW[0], stop=RUNNING_WINDOW[1]):
-    """One folded LO period of each gate, kick node, LO phase, VB and IF node."""
-    data = read_table(path, 26)
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise FitError(f"{path}: time does not increase")
+def running_waveforms(path):
+    """One folded LO period of each gate, kick node, LO phase, VB and IF node, in the
+    steady window and in the window after the supply step."""
+    time, signals = measure.load(path, 13)
     names = ["g1", "g2", "g3", "g4", "k1", "k2", "k3", "k4", "loa", "lob", "vb", "ifp", "ifn"]
-    return {name: fold(time, data[:, 2 * index + 1], start, stop)
-            for index, name in enumerate(names)}
+    return [{name: fold(time, signal, start, stop) for name, signal in zip(names, signals)}
+            for start, stop in (RUNNING_WINDOW, STEPPED_WINDOW)]
 
 
 def periodic_shift(wave, shift):
@@ -315,8 +305,7 @@ def parameters(folder, vdd):
     """Every parameter of the model at one corner, from the block runs in a folder."""
     omega_rf = 2 * math.pi * 900e6
     omega_if = 2 * math.pi * 100e6
-    running = running_waveforms(os.path.join(folder, "running.dat"))
-    high = running_waveforms(os.path.join(folder, "running.dat"), *STEPPED_WINDOW)
+    running, high = running_waveforms(os.path.join(folder, "running.dat"))
     lo_shift = np.mean([edge_shift(running[name], high[name], vdd) for name in ("loa", "lob")])
     vb_step = float(np.mean(high["vb"]) - np.mean(running["vb"]))
     ac = read_results(os.path.join(folder, "ac.txt"))
@@ -339,10 +328,10 @@ def parameters(folder, vdd):
     quad = transconductor_coefficients(
         {"a": os.path.join(folder, "quad_a.dat"), "b": os.path.join(folder, "quad_b.dat")}, levels)
     scalars = {}
+    ops = {state: result(ac, f"op_{state}", 5) for state in (0, 1)}
+    ratios = {state: result(ac, f"rf_{state}", 10) for state in (0, 1)}
     for index in range(TRANSCONDUCTORS):
         on_state, off_state = (0, 1) if LO_PHASE[index] == "a" else (1, 0)
-        ops = {state: result(ac, f"op_{state}", 5) for state in (0, 1)}
-        ratios = {state: result(ac, f"rf_{state}", 10) for state in (0, 1)}
         ratio = {state: complex(ratios[state][2 * index], ratios[state][2 * index + 1])
                  for state in (0, 1)}
         k_on, rate_on = gate_coupling(ratio[on_state], omega_rf)
@@ -357,28 +346,29 @@ def parameters(folder, vdd):
         cap_on = coupling_cap / k_on
         scalars[f"coupling_cap_{index + 1}"] = coupling_cap
 
+        def share_and_rate(waves):
+            # the gate's share of the way to VB sets its node capacitance between the states
+            gate = waves[f"g{index + 1}"]
+            share = np.clip(gate / np.mean(waves["vb"]), 0, 1)
+            capacitance = cap_off + (cap_on - cap_off) * share
+            rate = switch(waves["vb"], waves[f"k{index + 1}"], waves["lo" + LO_PHASE[index]],
+                          gate) / capacitance
+            return share, capacitance, rate
+
         gate = running[f"g{index + 1}"]
-        kick = running[f"k{index + 1}"]
-        lo = running["lo" + LO_PHASE[index]]
-        vb = running["vb"]
         drain = running["if" + DRAIN_SIDE[index]]
-        weight = np.clip(gate / np.mean(vb), 0, 1)
-        capacitance = cap_off + (cap_on - cap_off) * weight
+        weight, capacitance, rate = share_and_rate(running)
         tables["gate"][index] = gate
         tables["share"][index] = weight
         tables["capacitance"][index] = capacitance
-        tables["rate"][index] = switch(vb, kick, lo, gate) / capacitance
+        tables["rate"][index] = rate
 
         # what the supply does to the gate beyond the LO's delay and VB's own step, and to
         # the switch, whose release sets the instant of the held RF sample
         moved = periodic_shift(gate, lo_shift)
         tables["supply"][index] = (high[f"g{index + 1}"] - moved - weight * vb_step) / SUPPLY_STEP
-        gate_high = high[f"g{index + 1}"]
-        capacitance_high = cap_off + (cap_on - cap_off) * np.clip(gate_high / np.mean(high["vb"]), 0, 1)
-        rate_high = switch(high["vb"], high[f"k{index + 1}"], high["lo" + LO_PHASE[index]],
-                           gate_high) / capacitance_high
-        tables["rate_supply"][index] = (rate_high - periodic_shift(tables["rate"][index], lo_shift)) \
-            / SUPPLY_STEP
+        rate_high = share_and_rate(high)[2]
+        tables["rate_supply"][index] = (rate_high - periodic_shift(rate, lo_shift)) / SUPPLY_STEP
 
         grid, coefficients = quad[(LO_PHASE[index], DRAIN_SIDE[index])]
         terms = along(grid, coefficients, levels, gate, drain)

@@ -83,7 +83,7 @@ def block_decks(folder, header, netlist, vdd):
                dict(common, VDD_STEP=fit.SUPPLY_STEP, STEP_START=fit.SUPPLY_RAMP[0],
                     STEP_END=fit.SUPPLY_RAMP[1], STOP=fit.STEPPED_WINDOW[1]))
     simulate(folder, "running")
-    running = fit.running_waveforms(os.path.join(folder, "running.dat"))
+    running = fit.running_waveforms(os.path.join(folder, "running.dat"))[0]
 
     # drain levels around the running IF nodes' mean
     centre = float(np.mean([running["ifp"], running["ifn"]]))
@@ -140,7 +140,8 @@ def model_gain(folder, name="model_cg", tables="model_tables.txt"):
 def model_intercept(folder):
     emf = 10 ** ((TWO_TONE_DBM - twotone.available_dbm(1.0)) / 20)
     time, output, _ = run_model(folder, "model_twotone", emf, emf, TWO_TONE_WINDOW_PS)
-    return twotone.intercept(time - time[0], output, 100e6, 110e6, TWO_TONE_DBM)
+    return twotone.intercept(time - time[0], output, twotone.IF_LOW_HZ, twotone.IF_HIGH_HZ,
+                             TWO_TONE_DBM)
 
 
 def model_sidebands(folder):

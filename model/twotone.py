@@ -18,10 +18,12 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import measure  # noqa: E402
+
 IF_LOW_HZ = 100e6
 IF_HIGH_HZ = 110e6
 WINDOW_S = 100e-9
-WINDOW_PERIOD_S = 10e-9
 STEP_S = 1e-12
 SOURCE_OHM = 100.0
 # an amplitude at or below this fraction of the signal's peak counts as zero: the
@@ -52,11 +54,16 @@ def available_dbm(emf_half_v, source_ohm=SOURCE_OHM):
     return float(dbm) if dbm.ndim == 0 else dbm
 
 
-def _tone(grid, signal, frequency, span):
-    periods = span * frequency
-    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
-        raise TwoToneError(f"window of {span:.6e} s is not whole periods of {frequency:.6e} Hz")
-    return 2.0 * np.mean(signal * np.exp(-2j * math.pi * frequency * grid))
+def measured(step, *arguments):
+    """One of measure.py's steps, its failure raised as this module's error."""
+    try:
+        return step(*arguments)
+    except measure.MeasureError as error:
+        raise TwoToneError(str(error)) from None
+
+
+def _tone(grid, signal, frequency):
+    return measured(measure.tone, grid, signal, frequency)
 
 
 def intercept(grid, signal, f1_hz, f2_hz, tone_dbm):
@@ -85,9 +92,8 @@ def intercept(grid, signal, f1_hz, f2_hz, tone_dbm):
         raise TwoToneError(f"need 0 < f1 < f2 < 2*f1 and a finite tone power, "
                            f"got {f1_hz!r}, {f2_hz!r}, {tone_dbm!r}")
     low_hz, high_hz = 2 * f1 - f2, 2 * f2 - f1
-    span = grid[-1] - grid[0] + step
     fundamental_low, fundamental_high, product_low, product_high = (
-        abs(_tone(grid, signal, frequency, span)) for frequency in (f1, f2, low_hz, high_hz))
+        abs(_tone(grid, signal, frequency)) for frequency in (f1, f2, low_hz, high_hz))
     floor = ZERO_FRACTION * float(np.max(np.abs(signal)))
     for name, amplitude in (("fundamental at f1", fundamental_low),
                             ("fundamental at f2", fundamental_high)):
@@ -127,15 +133,8 @@ def load_wave(path):
 
 def read_emf(path):
     """The RF EMF per half, one positive number alone in a text file."""
-    if not os.path.isfile(path):
-        raise TwoToneError(f"{path}: no such EMF file")
-    try:
-        with open(path) as text:
-            words = text.read().split()
-        value = float(words[0]) if len(words) == 1 else math.nan
-    except (OSError, ValueError):
-        value = math.nan
-    if not (math.isfinite(value) and value > 0):
+    value = measured(measure.read_value, path)
+    if not value > 0:
         raise TwoToneError(f"{path}: expected one positive number, the EMF per half in volts")
     return value
 
@@ -143,13 +142,9 @@ def read_emf(path):
 def last_window(time, signal, length=WINDOW_S, step=STEP_S):
     """The window of the given length that ends on the run's last whole 10 ns step,
     resampled onto a uniform grid of the given step."""
-    stop = math.floor(time[-1] / WINDOW_PERIOD_S + 1e-6) * WINDOW_PERIOD_S
-    start = stop - length
-    if start < time[0] - step:
-        raise TwoToneError(f"window {start:.4e}..{stop:.4e} s lies outside the run "
-                           f"{time[0]:.4e}..{time[-1]:.4e} s")
-    grid = start + step * np.arange(int(round(length / step)))
-    return grid, np.interp(grid, time, signal)
+    start, stop = measure.last_window(time, length)
+    grid, (signal,) = measured(measure.uniform, time, [signal], start, stop, step)
+    return grid, signal
 
 
 def analyse(wave_path, emf_path):
@@ -158,9 +153,8 @@ def analyse(wave_path, emf_path):
     grid, difference = last_window(time, difference)
     tone_dbm = available_dbm(emf)
     figures = intercept(grid, difference, IF_LOW_HZ, IF_HIGH_HZ, tone_dbm)
-    span = grid[-1] - grid[0] + STEP_S
-    balance = 20 * math.log10(abs(_tone(grid, difference, IF_LOW_HZ, span))
-                              / abs(_tone(grid, difference, IF_HIGH_HZ, span)))
+    balance = 20 * math.log10(abs(_tone(grid, difference, IF_LOW_HZ))
+                              / abs(_tone(grid, difference, IF_HIGH_HZ)))
     if abs(balance) > BALANCE_DB:
         raise TwoToneError(f"the fundamentals differ by {balance:.3g} dB, more than "
                            f"{BALANCE_DB} dB: is the second tone there?")
