@@ -12,8 +12,8 @@ current, and a source-follower buffer drives the IF pins.
 To use it, we apply the LO as a differential sine at LOP and LON and the RF at RFP and
 RFN, feed 50 uA into IREF, and tie TRIM2 to VDD and TRIM1 and TRIM0 to VSS. The LO and
 RF pins are AC-coupled inside, so no bias network is needed in front of them. The IF
-comes out at IFP and IFN, about 0.58 V above VSS at tt, and is specified into 1 pF
-between the two pins. After a 100 ns supply ramp, VB and the IF settle within 1 us of
+comes out at IFP and IFN, 0.58 V above VSS at tt (the mean over conv's window in the CI
+run named in section Performance), and is specified into 1 pF between the two pins. After a 100 ns supply ramp, VB and the IF settle within 1 us of
 VDD reaching 90 % of its final value. The mixer has no logic and no enable.
 
 Pins
@@ -302,7 +302,8 @@ ss_cold  -1.78 dBm          -5.66 dBm            -5.12 dBm
 
 At tt most of the nonlinearity is on the output side: at -25 dBm a tone each IF node
 swings about 60 mV a tone, the IF core nodes alone give +1.2 dBm, and the buffer costs
-about 1.6 dB. At ss_cold the intercept hardly follows the gain (Design notes, IIP3 below
+about 1.6 dB (a plain ngspice copy of the tt run at -25 dBm that also wrote the IF core
+nodes, 2026-12-25). At ss_cold the intercept hardly follows the gain (Design notes, IIP3 below
 the specification at ss_cold), so most of its third order comes before the IF nodes,
 where the model is linear in the RF charge on the gate. The miss at ss_cold is an open
 item of the design.

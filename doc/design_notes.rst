@@ -350,7 +350,8 @@ CI over its time aim
   of about 10 minutes a corner, which its planted fault runs again at every corner, and
   the ripple deck now runs 500 ns in place of 260 ns: `.ci/run` took 46 minutes (2750 s
   on a clean clone of the commit named in the README, with three niced scratch runs
-  beside it for part of the time). Open, listed as ci_time.
+  beside it for part of the time) and 43 minutes (2602 s) alone on a clean clone of the
+  clean-up commit after it. Open, listed as ci_time.
 
 Open rows
 ---------

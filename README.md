@@ -50,7 +50,10 @@ corner column below is an extracted figure. The figures come from `.ci/run` on a
 clone of commit "Real-number model of the mixer with its command bench, fit and tests;
 transistor two-tone record; a transconductor-width fault that fails the model's IIP3;
 ripple reads a settled window; datasheet with its plots" (2026-12-25), which writes them
-to build/signoff/ebemix/spec/values.csv and to each bench's run folder there. The first
+to build/signoff/ebemix/spec/values.csv and to each bench's run folder there. The same
+run on a clean clone of the clean-up commit after it ("Model and two-tone code read
+waveforms, windows, tones and single numbers through measure.py ...") wrote an
+identical values.csv. The first
 cut's column is its own sign-off run of 2026-12-24 (schematic, NMOS pass kicked above
 VDD), at its worst corner. LO feedthrough is the worst of 16 fixed mismatch seeds at each
 corner.
