@@ -6,7 +6,7 @@ PYTHON ?= python3
 BENCHES_TT := conv loft ripple vbloop startup noise gainterms switching \
 	lo_buffer_block vb_bias_block if_buffer_block
 
-.PHONY: all tt test layout rules picture signoff unit lock clean crossings
+.PHONY: all tt test layout rules picture signoff unit lock clean crossings split
 
 all: tt
 
@@ -51,10 +51,10 @@ clean:
 # crossings, once outside CI; the log is read into doc/crossings.rst
 CROSS := crossings/ebemix.toml
 JOBS ?= 8
-CROSS_CORNERS := fs_cold,fs_hot,sf_cold,sf_hot,ff_hot_low,ss_cold_bcs,ff_cold_wcs
+CROSS_CORNERS := fs_cold,fs_hot,sf_cold,sf_hot,ff_hot_low,ss_cold_bcs,ff_cold_wcs,fs_cold_wcs
 crossings: layout
 	mkdir -p build/crossings
-	signoff sim $(CROSS) conv lo_buffer_block vb_bias_block if_buffer_block \
+	signoff sim $(CROSS) conv ripple lo_buffer_block vb_bias_block if_buffer_block \
 	  --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
 	signoff sim $(CROSS) conv --corner ss_hot --samples 16 -j $(JOBS) \
 	  --out build/crossings/seeds 2>&1 | tee build/crossings/seeds.log
@@ -64,6 +64,41 @@ crossings: layout
 	done
 	signoff sim $(CROSS) startup --corner tt --at lo_delay=500n --out build/crossings/late_lo \
 	  2>&1 | tee build/crossings/late_lo.log
+
+# the supply split, once outside CI (doc/design_notes.rst): the ripple bench and the
+# split deck with the tone on one path's supplies at a time, at ss_cold and fs_cold on
+# the extracted quad. The ripple row misses at both, so signoff sim's exit 1 is let
+# through; measure.py split fails when a run is missing or the all-toned case is more
+# than 0.5 dB off the bench.
+SPLIT := build/split
+SPLIT_CORNERS := ss_cold fs_cold
+SPLIT_CASES := all:31 lo_path:3 lo_buffer:1 kick_drivers:2 vb_bias:4 loads:8 if_buffer:16 \
+  bias_and_buffer:20
+SPLIT_JOBS ?= 4
+comma := ,
+empty :=
+space := $(empty) $(empty)
+split_label = $(word 1,$(subst :, ,$(1)))
+split_code = $(word 2,$(subst :, ,$(1)))
+split: SHELL := /bin/bash
+split: layout
+	mkdir -p $(SPLIT)
+	signoff sim signoff/ebemix.toml ripple --corner $(subst $(space),$(comma),$(SPLIT_CORNERS)) \
+	  -j $(SPLIT_JOBS) --out $(SPLIT)/bench 2>&1 | tee $(SPLIT)/bench.log; test $${PIPESTATUS[0]} -le 1
+	signoff sim signoff/ebemix.toml split --corner $(subst $(space),$(comma),$(SPLIT_CORNERS)) \
+	  --at toned=$(subst $(space),$(comma),$(foreach case,$(SPLIT_CASES),$(call split_code,$(case)))) \
+	  -j $(SPLIT_JOBS) --out $(SPLIT)/cases 2>&1 | tee $(SPLIT)/cases.log; test $${PIPESTATUS[0]} -le 1
+	$(MAKE) split_table
+
+# signoff names each swept run's folder by the value as a real number (toned_31.0)
+.PHONY: split_table
+split_table: SHELL := /bin/bash
+split_table:
+	for corner in $(SPLIT_CORNERS); do \
+	  $(PYTHON) benches/measure.py split $(SPLIT)/bench/spec/ripple/$$corner/ripple.dat \
+	    $(foreach case,$(SPLIT_CASES),$(call split_label,$(case))=$(SPLIT)/cases/spec/split/$${corner}_toned_$(call split_code,$(case)).0/split.dat) \
+	    | tee $(SPLIT)/$$corner.txt; test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	done
 
 # the transistor two-tone, once outside CI (doc/twotone.rst): tt and ss_cold at -25 and
 # -20 dBm per tone (EMF per half 25.15 and 44.72 mV), each run in its own folder with its

@@ -124,6 +124,46 @@ def supply_tone(path, modulation_hz=SUPPLY_TONE_HZ, window=100e-9, step=1e-12):
     return {"vb_tone_mv": 1e3 * abs(tone(grid, node, modulation_hz))}
 
 
+# vb_bias makes the IF buffer's PBIAS, so toning either of the two alone moves the
+# buffer's current sources against their reference, which the mixer's one supply never
+# does; the two are one path in the sum
+SPLIT_PATHS = ("lo_path", "loads", "bias_and_buffer")
+SPLIT_AGREEMENT_DB = 0.5
+
+
+def supply_split(bench_path, *cases):
+    """Sidebands of each supply path beside the ripple bench's.
+
+    Each case is LABEL=FILE, a split run with the tone on the supplies of one path, and
+    the case 'all' has every supply toned. The split counts only when 'all' agrees with
+    the bench within SPLIT_AGREEMENT_DB in its total, AM and PM parts. One tone drives
+    every path, so the paths are summed in phase, by their larger sidebands.
+    """
+    bench = sidebands(bench_path)
+    runs = {}
+    for case in cases:
+        label, equals, path = case.partition("=")
+        if not equals or not label or not path or label in runs:
+            raise MeasureError(f"split case {case!r} is not LABEL=FILE with a new label")
+        runs[label] = sidebands(path)
+    missing = [label for label in ("all",) + SPLIT_PATHS if label not in runs]
+    if missing:
+        raise MeasureError("split: no run for " + ", ".join(missing))
+
+    figures = {f"bench_{name}": value for name, value in bench.items()}
+    for label, run in runs.items():
+        figures.update({f"{label}_{name}": value for name, value in run.items()})
+    agreement = max(abs(runs["all"][name] - bench[name]) for name in bench)
+    figures["all_against_bench_db"] = agreement
+    in_phase = sum(10 ** (-runs[label]["sideband_rej_db"] / 20) for label in SPLIT_PATHS)
+    figures["paths_in_phase_db"] = -20 * math.log10(in_phase)
+    if agreement > SPLIT_AGREEMENT_DB:
+        raise MeasureError(f"split: the all-toned case differs from the ripple bench by "
+                           f"{agreement:.2f} dB, more than {SPLIT_AGREEMENT_DB} dB, so the "
+                           f"split does not count")
+    return figures
+
+
 def gain_slope(nominal_path, step_path, bias_path):
     """Conversion gain against VB from two runs at two trim codes."""
     nominal = conversion_gain(nominal_path)["cg_db"]
@@ -358,6 +398,7 @@ COMMANDS = {
     "conv": (conversion_gain, None),
     "loft": (lo_feedthrough, None),
     "ripple": (sidebands, None),
+    "split": (supply_split, 0),
     "tone": (supply_tone, None),
     "slope": (gain_slope, None),
     "startup": (startup, None),

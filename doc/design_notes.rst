@@ -117,6 +117,44 @@ Supply sidebands with the kicked pull-up
   driven. A regulated rail for the whole LO path (buffer and kick drivers) from the
   1.08 V minimum supply is the next architecture step. It is not built.
 
+Supply split of the kicked pull-up
+  `make split` runs the ripple bench and benches/split.sp, the same mixer with one
+  supply a block, at ss_cold and fs_cold on the extracted quad, and tones one path's
+  supplies at a time. It counts only when the all-toned case agrees with the ripple
+  bench within 0.5 dB in total, AM and PM, which it does here to 0.002 dB. The table is
+  from `make split` on commit "Lock: fs_cold joins the CI corners and the LO feedthrough
+  seeds" with the changes after it to the benches only (2026-12-25); the bias-and-buffer
+  case was added afterwards and run by the same command with `--at toned=20`.
+
+  ==========================  =====================  =====================
+  tone on                     ss_cold: total (AM,    fs_cold: total (AM,
+                              PM), dB                PM), dB
+  ==========================  =====================  =====================
+  every supply (the bench)    30.2 (35.9, 31.6)      27.9 (29.5, 33.3)
+  LO path                     33.2 (44.7, 34.0)      30.3 (33.0, 34.7)
+  LO buffer alone             32.6 (48.8, 32.8)      38.2 (61.1, 38.2)
+  kick drivers alone          27.1 (40.4, 27.4)      27.8 (32.7, 30.3)
+  vb_bias with the IF buffer  39.9 (43.4, 42.7)      40.9 (41.9, 48.1)
+  vb_bias alone               41.7 (43.7, 52.6)      40.0 (42.2, 52.0)
+  IF buffer alone             44.5 (71.9, 44.8)      44.7 (70.6, 44.9)
+  quad loads                  49.2 (49.4, 69.3)      48.2 (48.3, 74.1)
+  paths summed in phase       29.0                   27.3
+  ==========================  =====================  =====================
+
+  The kick drivers alone are worse than the whole LO path, so the LO buffer's supply
+  partly cancels theirs: a steeper LOA edge and a deeper kick shift the gate's edges in
+  opposite directions. The kick drivers also carry VB's largest tone (3.5 mV at ss_cold
+  with only their supply toned), because the kick's depth sets the switching load on
+  VB. vb_bias makes PBIAS for the IF buffer, so toning either block alone moves the
+  buffer's current sources against their reference, which the mixer's one supply never
+  does; we count the two as one path, and its 39.9 to 40.9 dB is well short of the
+  plan's VB and IF buffer budgets together (54 and 56 dB, about 52 dB in phase). Note
+  that the real paths are not in phase, since their in-phase sum reads 1.2 to 0.6 dB
+  below the all-toned case. At fs_cold the gain's slope against VB is 77 dB/V (conv at
+  fs_cold in the run of every bench there), against 26 dB/V at ss_cold, because the gate
+  stops short of VB there. VB's 1.43 mV tone alone then gives an AM sideband near 44 dB,
+  and VB's 54 dB budget would need about 0.45 mV.
+
 Slow gate fall
   The gate takes about 170 ps (first cut) and 181 ps (kicked pull-up, tt) to fall to
   50 mV against a 100 ps budget, 306 ps at ss_cold. The opposite phase's gate, rising
@@ -217,6 +255,33 @@ Start-up overshoot
   discharge 6.6 pF with 12.5 uA), so the gate runs about 0.1 V past its final value.
   Open, listed. The hold is a pulse from the supply ramp, so with a 1 us ramp it hardly
   holds (crossings).
+
+Overshoot and the fs_cold window, an attempt not built
+  With fs_cold a CI corner the start-up overshoot reads 26.1 % there and the follower
+  gate window 0.140 V stopped and 0.136 V running (signoff sim of every bench at
+  fs_cold on the extracted quad, commit "Lock: fs_cold joins the CI corners and the LO
+  feedthrough seeds"). A copy of vb_bias (schematic quad, signoff sim of each bench at
+  each corner, 2026-12-25) tried the following together. During the power-on hold the
+  amplifier output O1 falls to VSS, and after the release XM5 stays off until O1 climbs
+  0.2 to 0.3 V, so we parked O1 on a diode fed at XM6's current and held the follower
+  gate near 0.1 V instead of VSS. The hold pulse was shortened to about 200 ns. The
+  follower was doubled to 12000 um for 18 mV more window, and XM6 doubled to 50 uA with
+  a 15 pF Miller capacitor to win back the phase margin that the follower's gate cost.
+  PD now runs at 50 uA with 3 pF to VDD for VB's supply path.
+
+  The overshoot fell to 2.2 % at tt, 2.1 % at ss_hot, 2.6 % at ff_cold, 5.6 % at
+  ss_cold and 2.8 % at fs_cold, and to 2.2, 3.5 and 5.8 % with the 10 ns and 1 us ramps
+  and the late LO. Settling stayed within 880 ns and the window at fs_cold rose to
+  0.158 and 0.155 V. Two rows failed, so it is not built. startup_reaches_steady_vb read
+  1.26 % at ss_hot against 1 %, because VB started from its operating point overshoots
+  about 16 mV when the LO starts and decays with a time constant near 106 ns, and the
+  300 ns reference run ends before it settles. The wider follower causes this (0.7 % with
+  6000 um), so at ss_hot the window and the settling after the LO starts pull the
+  follower's width in opposite directions. VB's tone at ss_cold moved only from 2.52 to
+  2.34 mV against the 1.3 mV that its budget allows. The vb_bias block alone fell from
+  1.94 to 1.1 mV, so in the mixer the switching current's supply part, flowing into
+  VB's impedance (about 70 ohm at 10 MHz), dominates. A lower VB impedance is the next
+  step and was not tried.
 
 Reservoir short at the wcs corner
   Four 95 um cmim plates gave 48.8 pF at cap_wcs. They are now 100 um.

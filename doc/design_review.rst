@@ -560,3 +560,108 @@ Cases from the review of the first cut
      - The first model read +10.7 dBm at ss_cold, the transistors -5.66 dBm. The drain,
        load and buffer terms brought the model to -1.8 dBm; the rest of the gap is open
        (iip3_transistor).
+
+Third reading of the plan, for the slow and skew corners
+--------------------------------------------------------
+
+A reader given the specification, the revised plan and the landed netlists reworked the
+budgets by arithmetic (V1 to V8). The rows below take the cases that concern the gate
+switch, the LO path and VB, and the cases that the review's own runs raised. The
+intercept rows V4 and V5 are left for the model's rework. "Split" is `make split`
+(Design notes, "Supply split of the kicked pull-up"), "fs_cold run" is `signoff sim` of
+every bench at fs_cold on the extracted quad, and "trial table" is the table in the
+design notes' entry "Trials for the slow and skew corners", all on the commit after
+"Lock: fs_cold joins the CI corners and the LO feedthrough seeds" (2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - V1
+     - serious
+     - The ripple budget of 50 dB a path could not close, and a split whose all-toned
+       case does not match the ripple bench cannot apportion the parts.
+     - Per-path budgets summing in phase to at least 41 dB at ss_cold and fs_cold; the
+       split counts only when its all-toned case agrees with the ripple bench within
+       0.5 dB in total, AM and PM (measure.py split fails otherwise).
+     - split at ss_cold and fs_cold, extracted quad
+     - The all-toned case agrees to 0.002 dB. LO path 33.2 and 30.3 dB, vb_bias with the
+       IF buffer 39.9 and 40.9 dB, loads 49.2 and 48.2 dB, in phase 29.0 and 27.3 dB.
+       The bias-and-buffer path is a new shortfall of about 12 dB against its share.
+   * - V2
+     - serious
+     - No single direction reaches the LO path's 50 dB.
+     - Trials side by side on copies, each stating its rail, overdrive, kick depth and
+       LO path power before its first run.
+     - trial table
+     - Trial 2 (the halved switch side on a regulated LO rail) reached 47.1 dB at
+       ss_cold and 41.2 dB at fs_cold but 0.99 dB of gain at sf_hot. Trial 1 is in the
+       table. Trial 3 (kick depth and pull-down drive from IREF) was not run.
+   * - V3
+     - serious
+     - Gain at the hot and skew crossings had no guard while a smaller gate node trades
+       gain.
+     - Conversion gain at sf_hot, sf_cold and ff_hot_low in the trial table and in the
+       crossings record, listed under crossings when missed.
+     - trial table; `make crossings` (ripple and conv at every crossing, fs_cold_wcs
+       added) after the build
+     - Trial 2 lost the gain at every fast-PMOS crossing (0.99, 2.85 and 3.16 dB). The
+       crossings are not rerun, since no trial is built yet.
+   * - V6
+     - minor
+     - A kick of fixed depth is bounded by the rating where VB is highest.
+     - Each trial states its kick depth against 1.32 V; device_oxide_rating runs at
+       every CI corner.
+     - trial table; fs_cold run
+     - Trial 2's largest oxide voltage is 1.03 V at ss_cold. fs_cold on the landed
+       quad reads 1.07 V.
+   * - V7
+     - minor
+     - Rows already met could be sent to pending at the new corner without cause.
+     - A row that misses only at fs_cold is listed with its figure and cause.
+     - fs_cold run; signoff/pending
+     - follower_gate_window_stopped and _running (0.140 and 0.136 V) and
+       lo_delay_supply_corners (2.09 ps) are listed with their causes. Every other
+       met row holds at fs_cold, LO feedthrough at 9.95 mV on its worst seed.
+   * - V8
+     - minor
+     - fs_cold uses typical passives while the loads' path is worse with wcs rppd.
+     - fs_cold_wcs joins the crossings, and ripple runs at every crossing.
+     - crossings/ebemix.toml
+     - Added. Not run yet.
+   * - X1
+     - serious
+     - Sidebands at fs_cold are worse than at any earlier CI corner.
+     - fs_cold is a CI corner, and the split and every trial run there.
+     - fs_cold run; split
+     - 27.9 dB (AM 29.5, PM 33.3). The kick drivers' supply alone gives 27.8 dB, and
+       the gain's slope against VB is 77 dB/V there, so VB's 1.43 mV tone alone gives
+       about 44 dB.
+   * - X2
+     - serious
+     - The gate rises in 635 ps at ss_cold, longer than the 625 ps half period, and its
+       plateau sits 40 to 55 mV below VB at the slow corners.
+     - The switch side is resized in the trials so that the gate finishes its charge.
+     - switching at ss_cold and fs_cold in the trial table
+     - Landed quad 624 ps at fs_cold with the plateau 55 mV low. Trial 2 gives 308 ps
+       at ss_cold but 597 ps at fs_cold.
+   * - X3
+     - serious
+     - The transistor intercept at ss_cold is below -3 dBm while the model passes.
+     - The two-tone at ss_cold and fs_cold is a column of the trial table.
+     - trial table
+     - Trial 2 gives +0.72 dBm at ss_cold and -3.84 dBm at fs_cold.
+   * - X4
+     - moderate
+     - A start-up fix that moves VB's settling after the LO starts can break a met row.
+     - A vb_bias attempt is built only when every row met today stays met.
+     - startup at every CI corner on a copy
+     - Overshoot 2.1 to 5.6 % at the CI corners, but startup_reaches_steady_vb 1.26 %
+       at ss_hot, so the attempt is not built (Design notes, "Overshoot and the fs_cold
+       window, an attempt not built").

@@ -107,6 +107,49 @@ def test_sidebands_pick_the_larger_of_two_unequal_sidebands(tmp_path):
         assert measure.sidebands(path)["sideband_rej_db"] == pytest.approx(30.0, abs=0.05)
 
 
+def split_cases(tmp_path, indices, all_index=None):
+    # indices: AM index of each path's case; the bench carries their in-phase sum
+    time = grid(180e-9)
+    total = sum(indices.values())
+    bench = write(tmp_path / "ripple.dat", time, *modulated(time, total, 0.0))
+    cases = [f"all={write(tmp_path / 'all.dat', time, *modulated(time, all_index or total, 0.0))}"]
+    for label, index in indices.items():
+        cases.append(f"{label}={write(tmp_path / (label + '.dat'), time, *modulated(time, index, 0.0))}")
+    return bench, cases
+
+
+def test_supply_split_sums_the_paths_in_phase(tmp_path):
+    # sidebands of 50, 54 and 52 dB add in phase to about 44.9 dB
+    rejection = {"lo_path": 50.0, "loads": 54.0, "bias_and_buffer": 52.0}
+    indices = {label: 2 * 10 ** (-value / 20) for label, value in rejection.items()}
+    bench, cases = split_cases(tmp_path, indices)
+    figures = measure.supply_split(bench, *cases)
+    expected = -20 * math.log10(sum(10 ** (-value / 20) for value in rejection.values()))
+    assert figures["paths_in_phase_db"] == pytest.approx(expected, abs=0.1)
+    assert figures["lo_path_am_rej_db"] == pytest.approx(50.0, abs=0.1)
+    assert figures["all_against_bench_db"] < 0.05
+
+
+@pytest.mark.parametrize("scale", [1.2, 1 / 1.2])
+def test_supply_split_that_disagrees_with_the_bench_fails(tmp_path, scale):
+    # an all-toned case 1.6 dB off the bench, better or worse, does not count
+    indices = {"lo_path": 0.004, "loads": 0.002, "bias_and_buffer": 0.001}
+    bench, cases = split_cases(tmp_path, indices, all_index=scale * sum(indices.values()))
+    with pytest.raises(measure.MeasureError, match="does not count"):
+        measure.supply_split(bench, *cases)
+
+
+def test_supply_split_needs_every_path_and_labelled_cases(tmp_path):
+    indices = {"lo_path": 0.004, "loads": 0.002, "bias_and_buffer": 0.001}
+    bench, cases = split_cases(tmp_path, indices)
+    with pytest.raises(measure.MeasureError, match="no run for loads"):
+        measure.supply_split(bench, *[case for case in cases if not case.startswith("loads=")])
+    with pytest.raises(measure.MeasureError, match="LABEL=FILE"):
+        measure.supply_split(bench, *cases, cases[1].split("=", 1)[1])
+    with pytest.raises(measure.MeasureError, match="no such waveform"):
+        measure.supply_split(str(tmp_path / "absent.dat"), *cases)
+
+
 def startup_waves(time, vb_final=0.45, overshoot=0.0, vb_settled_at=300e-9,
                   if_settled_at=400e-9, if_final=0.02):
     vdd = np.minimum(time / 100e-9, 1.0) * 1.2
