@@ -58,7 +58,7 @@ RF                      900 MHz, -40 dBm available from 100 ohm differential
 IF load                 1 pF between IFP and IFN
 ======================  ==================================================
 
-The four sign-off corners combine process, supply, temperature and passives as follows.
+The five sign-off corners combine process, supply, temperature and passives as follows.
 
 =======  =======  ======  ===========  =================
 corner   process  VDD     temperature  rppd, cmim
@@ -67,7 +67,14 @@ tt       tt       1.20 V  27 C         typical
 ss_hot   ss       1.08 V  85 C         wcs
 ss_cold  ss       1.08 V  -40 C        wcs
 ff_cold  ff       1.32 V  -40 C        bcs
+fs_cold  fs       1.08 V  -40 C        typical
 =======  =======  ======  ===========  =================
+
+fs_cold joined the sign-off corners after the tables below were written, and they show
+the other four. Its figures, from a later clean-clone run of the same circuit, are in
+the README's Results. There the sidebands read 27.9 dB, the start-up overshoot 26.1 %
+and the follower gate window 0.140 V, each worse than at any other corner, and the LO
+feedthrough 9.95 mV on its worst seed.
 
 Performance
 -----------

@@ -182,6 +182,84 @@ Slow gate fall
   lo_delay_slow further from their limits than today's fall is from its own. The quad
   keeps 8 um and the row stays pending with its best figure.
 
+Trials for the slow and skew corners
+  Three directions were set against the ripple budget, each on copies of the cells with
+  the schematic quad, the real LO buffer and VB generator (one signoff sim run a figure,
+  2026-12-25). Each started from a probe that halved the switch side: RF coupling cmims
+  22 to 15.5 um square, pull-ups 64 to 32 um, kick cmims to half their area and kick
+  rppds twice as long, with the transconductors unchanged.
+
+  Trial 1 kept the LO path on VDD and gave K a rest level that tracks abs(VTP) - VB.
+  An 8 um PMOS diode from VB (the pull-up's replica) feeds an NMOS sink (4 um / 0.26 um)
+  whose gate is VB, about 18 uA, with 1.35 pF from REST to VB, so between kicks the held pull-ups carry a fixed current
+  density where VB is above abs(VTP) and REST stays within 3 to 10 mV of VSS at ss_cold
+  and fs_cold. The kick rppds return to a node with 2.6 pF to VB, joined to REST through
+  9 kOhm, because a replica that sees the kick ripple rectifies it into a rest level
+  that follows VDD (36.9 dB at ss_cold without that filter, 42.9 dB with it). T1a has
+  the probe's kick (11.3 um cmim, 2 x 4 um rppd) and T1c a deeper one at the same decay
+  (12.5 um, 2 x 3.5 um). A 2 uA sink left REST settling for 200 ns, and a weaker sink
+  density (T1b) left 25 mV on REST at ss_cold and 38.9 dB there.
+
+  Trial 2 put the halved quad's LO path (LO buffer and kick drivers) on a 0.85 V rail
+  from a regulator fed by IREF: a 4.2 mA PMOS source from VDD, an NMOS shunt driven by a
+  PMOS follower on the rail, and a slow loop whose reference hangs from the rail itself,
+  with 120 pF on the rail. A first reference fed from VDD moved the rail 8 to 12 mV for
+  20 mV. The rail's dropout is 0.17 V at ss_cold and 0.24 V at fs_cold and its 10 MHz
+  tone is 22 to 24 dB below VDD's. The lower rail needed 40/40 um kick drivers, a 16 um
+  pull-down and an 18 um kick cmim. The supply then no longer moves the gate (edge shift
+  -0.09 ps against -8.0 ps), but the deeper, longer kick keeps the pull-up strong through
+  most of the on half where the PMOS is fast, so the gain falls to 0.99 dB at sf_hot.
+  K resting on VB less a small PMOS diode gave 7.85 dB at sf_hot but cost ss_cold its
+  kick depth (39.95 dB). Trial 3, the kick depth and pull-down drive set from IREF, was
+  not run in this round.
+
+  ====================================  ==================  =================  ==================  =================
+  figure (schematic quad unless named)  landed, extracted   T1c                T1a                 trial 2
+  ====================================  ==================  =================  ==================  =================
+  sidebands tt, dB (AM, PM)             44.2 (45.1, 63.6)   42.3 (46.2, 47.3)  43.0 (47.2, 47.8)   49.5 (51.5, 57.0)
+  sidebands ss_cold                     30.2 (35.9, 31.6)   44.0 (46.5, 52.1)  42.9 (47.2, 49.5)   47.1 (51.9, 53.0)
+  sidebands fs_cold                     27.9 (29.5, 33.3)   43.2 (47.2, 51.2)  43.8 (47.8, 52.0)   41.2 (49.6, 43.7)
+  gain tt, ss_cold, fs_cold, dB         8.57, 12.05, 12.01  8.02, -, -         8.38, 10.42, 11.49  5.38, 6.13, 9.49
+  gain sf_hot, sf_cold, ff_hot_low      4.35, 6.78, 5.84    5.76, -, -         6.08, 7.78, 6.67    0.99, 2.85, 3.16
+  gate rise, fall at ss_cold, ps        635, 374            309, 217           305, 217            308, 203
+  gate rise, fall at fs_cold, ps        624, 235            -                  345, 147            597, 166
+  V_DS - V_dsat, ss_cold, -25 dBm       -                   -                  70 mV               177 mV
+  IIP3 ss_cold, fs_cold, dBm            -5.66, -            -, -4.91           -4.20, -5.12        +0.72, -3.84
+  power at tt, mW                       9.65                9.16               9.00                10.26
+  largest oxide voltage ff_cold, V      1.308               1.3095             1.3095              0.886
+  NF estimate tt (stretch), dB          25.7                -                  26.9                28.3
+  LO feedthrough ss_cold, mV            8.73                9.97               10.06               -
+  RF to gate coupling tt, dB            -2.21               -                  -2.64               -
+  ====================================  ==================  =================  ==================  =================
+
+  A dash is a figure not run for that candidate, and LO feedthrough is the worst of 16
+  seeds. The landed column is the CI run named in
+  the README and the run of every bench at fs_cold. V_DS - V_dsat is the least drain
+  margin of an on transconductor over the two-tone's window, with V_dsat the PSP model's
+  vdss of a copy of the transconductor at each gate voltage. The trial 1 and trial 2
+  columns name their runs in their own worktrees, which are not part of the project.
+
+  T1c is the only candidate that reaches 41 dB at ss_cold and fs_cold with 5 dB at
+  sf_hot, so it is the one chosen for the build. Its LO feedthrough at ss_cold is 9.97 mV
+  on the schematic (T1a missed at 10.06 mV on seed 10, whose G1 rose 25 ps after G2 in
+  the slow charge tail), so it has no margin left for extraction, and the LO feedthrough
+  at fs_cold, the conversion gain at the other corners and the crossings were not run on
+  T1c. It does not fix the intercept (-4.2 and -4.9 dBm at ss_cold and fs_cold against
+  -3 dBm), because at cold the transconductors sit near weak inversion and their drains
+  come within 70 mV of V_dsat at the tone peaks, nor the gate edges (309 ps rise, 217 ps
+  fall at ss_cold) or the coupling ratio. The sidebands at tt fell from 49.6 dB in the
+  probe to 42 to 43 dB with the rest level, which was not traced. Trial 2 shows that the
+  regulated rail removes the PM part, but not with this kick. Its gain needs a kick that
+  is long where the PMOS is slow and short where it is fast.
+
+  The reading of T1c before its build (Design review, Y1 to Y9) adds three serious
+  cases: the intercept at fs_cold cannot reach -3 dBm with this hold, the LO
+  feedthrough margin will not survive extraction, and a kick that follows VDD can take
+  the pull-up's V_SG to 1.30 to 1.38 V at ss, 1.32 V and -40 C, a corner inside the
+  specification's ranges that CI does not run. It also finds the sf_hot sink running at
+  26 to 37 uA rather than 18 uA. So T1c is not built yet, the quad keeps the landed
+  switch, and the build must take up those cases first.
+
 LO buffer
 ---------
 
@@ -416,29 +494,41 @@ CI over its time aim
   the ripple deck now runs 500 ns in place of 260 ns: `.ci/run` took 46 minutes (2750 s
   on a clean clone of the commit named in the README, with three niced scratch runs
   beside it for part of the time) and 43 minutes (2602 s) alone on a clean clone of the
-  clean-up commit after it. Open, listed as ci_time.
+  clean-up commit after it. With fs_cold as a fifth corner, 16 more loft seeds and a
+  fifth run of every bench and of the width fault's model bench, `.ci/run` took 54
+  minutes (3240 s on a clean clone of the split commit named in the README, with
+  schematic trial runs and an arithmetic review sharing the machine for about its first
+  half hour). The spec check took 2406 s and the two faults 717 s. Open, listed as
+  ci_time.
 
 Open rows
 ---------
 
 Every row that still misses is in signoff/pending with its best figure, here from the
-sign-off run named in the README, section Results. The entries above hold the attempts
-behind each one.
+sign-off run named in the README, section Results, at its worst corners. The entries
+above hold the attempts behind each one.
 
 =====================  ===========================================  ==========================
 row                    best figure (extracted quad, CI corners)     attempts above
 =====================  ===========================================  ==========================
-supply_sidebands       31.7 dB at ss_hot, 30.2 dB at ss_cold        Supply sidebands from the
+supply_sidebands       27.9 dB at fs_cold, 30.2 dB at ss_cold       Supply sidebands from the
                                                                     pulse timing, Pass device
                                                                     above the oxide rating,
                                                                     Supply sidebands with the
                                                                     kicked pull-up, Split
-                                                                    gate bias
-vb_startup_overshoot   14.8 % at tt, 21.7 % at ff_cold              Start-up overshoot
-gate_rise              263 ps at tt, 635 ps at ss_cold              Kicked PMOS pull-up too
+                                                                    gate bias, Supply split
+                                                                    of the kicked pull-up,
+                                                                    Trials for the slow and
+                                                                    skew corners
+vb_startup_overshoot   21.7 % at ff_cold, 26.1 % at fs_cold         Start-up overshoot,
+                                                                    Overshoot and the fs_cold
+                                                                    window
+gate_rise              624 ps at fs_cold, 635 ps at ss_cold         Kicked PMOS pull-up too
                                                                     weak, Pass device above
                                                                     the oxide rating, Gate
-                                                                    coupling after the change
+                                                                    coupling after the
+                                                                    change, Trials for the
+                                                                    slow and skew corners
 gate_fall              224 ps at tt, 378 ps at ss_hot               Slow gate fall
 gate_coupling          -2.21 dB at tt, -2.53 dB at ff_cold          Gate coupling after the
                                                                     change
@@ -447,4 +537,9 @@ lo_delay_slow          62.0 ps at ss_cold                           Input stage 
 lo_delay_supply        2.62 ps for 20 mV at ss_cold                 Split gate bias
 iip3_transistor        -5.66 dBm at ss_cold, transistor two-tone    IIP3 below the
                        at -25 dBm a tone (outside CI)               specification at ss_cold
+follower_gate_window   0.140 V stopped, 0.136 V running at fs_cold  Follower gate window,
+                                                                    Overshoot and the fs_cold
+                                                                    window
+lo_delay_supply        2.09 ps for 20 mV at fs_cold                 Split gate bias
+_corners
 =====================  ===========================================  ==========================

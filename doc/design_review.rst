@@ -600,9 +600,11 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
      - Trials side by side on copies, each stating its rail, overdrive, kick depth and
        LO path power before its first run.
      - trial table
-     - Trial 2 (the halved switch side on a regulated LO rail) reached 47.1 dB at
-       ss_cold and 41.2 dB at fs_cold but 0.99 dB of gain at sf_hot. Trial 1 is in the
-       table. Trial 3 (kick depth and pull-down drive from IREF) was not run.
+     - Trial 1 (the halved switch side with K resting on a replica level that tracks
+       abs(VTP) - VB) reached 44.0 dB at ss_cold and 43.2 dB at fs_cold with 5.76 dB at
+       sf_hot, and is chosen. Trial 2 (the halved switch side on a regulated LO rail)
+       reached 47.1 and 41.2 dB but 0.99 dB of gain at sf_hot. Trial 3 (kick depth and
+       pull-down drive from IREF) was not run.
    * - V3
      - serious
      - Gain at the hot and skew crossings had no guard while a smaller gate node trades
@@ -611,16 +613,18 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
        crossings record, listed under crossings when missed.
      - trial table; `make crossings` (ripple and conv at every crossing, fs_cold_wcs
        added) after the build
-     - Trial 2 lost the gain at every fast-PMOS crossing (0.99, 2.85 and 3.16 dB). The
-       crossings are not rerun, since no trial is built yet.
+     - Trial 1 keeps 6.08, 7.78 and 6.67 dB at sf_hot, sf_cold and ff_hot_low (T1a;
+       T1c 5.76 dB at sf_hot). Trial 2 lost the gain at every fast-PMOS crossing (0.99,
+       2.85 and 3.16 dB). The crossings are not rerun, since no trial is built yet.
    * - V6
      - minor
      - A kick of fixed depth is bounded by the rating where VB is highest.
      - Each trial states its kick depth against 1.32 V; device_oxide_rating runs at
        every CI corner.
      - trial table; fs_cold run
-     - Trial 2's largest oxide voltage is 1.03 V at ss_cold. fs_cold on the landed
-       quad reads 1.07 V.
+     - Trial 1 kicks K to -0.63 V at ss_cold and -0.84 V at ff_cold, and its largest
+       oxide voltage at ff_cold is 1.3095 V, set by the LO swing. Trial 2's is 1.03 V
+       at ss_cold. fs_cold on the landed quad reads 1.07 V.
    * - V7
      - minor
      - Rows already met could be sent to pending at the new corner without cause.
@@ -649,14 +653,17 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
        plateau sits 40 to 55 mV below VB at the slow corners.
      - The switch side is resized in the trials so that the gate finishes its charge.
      - switching at ss_cold and fs_cold in the trial table
-     - Landed quad 624 ps at fs_cold with the plateau 55 mV low. Trial 2 gives 308 ps
-       at ss_cold but 597 ps at fs_cold.
+     - Landed quad 624 ps at fs_cold with the plateau 55 mV low. Trial 1 gives 305 to
+       309 ps at ss_cold and 345 ps at fs_cold with the plateau 9 mV low, trial 2 308 ps
+       at ss_cold but 597 ps at fs_cold. Every trial still misses 200 ps.
    * - X3
      - serious
      - The transistor intercept at ss_cold is below -3 dBm while the model passes.
      - The two-tone at ss_cold and fs_cold is a column of the trial table.
      - trial table
-     - Trial 2 gives +0.72 dBm at ss_cold and -3.84 dBm at fs_cold.
+     - Trial 1 gives -4.20 dBm at ss_cold and -4.91 to -5.12 dBm at fs_cold, with the
+       drains 70 mV above V_dsat at the tone peaks. Trial 2 gives +0.72 and -3.84 dBm.
+       No trial meets -3 dBm at both corners.
    * - X4
      - moderate
      - A start-up fix that moves VB's settling after the LO starts can break a met row.
@@ -665,3 +672,112 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
      - Overshoot 2.1 to 5.6 % at the CI corners, but startup_reaches_steady_vb 1.26 %
        at ss_hot, so the attempt is not built (Design notes, "Overshoot and the fs_cold
        window, an attempt not built").
+
+Reading of the chosen gate switch, before its build
+---------------------------------------------------
+
+A reader who saw only the specification, the plan, a short description of trial 1's
+T1c with the trial table, and the netlists (the proposed quad and the landed other
+cells) worked the cases below by arithmetic, with cmim and rppd figures from the PDK's
+model files. It ran no simulator. It found no failing case for the VB loop's stability
+or start-up, since the switching load falls to about 0.7 mA, between the running and
+stopped states already covered, and it found that REST and KRETURN settle in about
+40 ns without rectifying. Nothing below is built, so every result is open and each row
+names the run that the build must make.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - Y1
+     - serious
+     - T1c's transistor IIP3 at fs_cold is -4.91 dBm, so a model that may read at most
+       0.5 dB above it cannot show -3 dBm. REST stays at VSS at cold, the hold's V_SG
+       (about 0.40 V) is some 190 mV under abs(VTP), and the gate floats after the kick,
+       which is the floating-gate bend that the plan names.
+     - None within this change. A rest level for KRETURN that goes below VSS where VB
+       is under abs(VTP), or transconductors in stronger inversion at cold, each as a
+       trial of its own.
+     - transistor two-tone at ss_cold and fs_cold, extracted
+     - open
+   * - Y2
+     - serious
+     - LO feedthrough at ss_cold is 9.97 mV on 16 seeds against 10 mV on the
+       schematic (T1a 10.06 mV). The extracted quad draws other values for each seed,
+       so a worst of 16 above 10 mV is about as likely as not.
+     - An IF pole at 250 MHz in place of 300 MHz (about 13 % less at 800 MHz for
+       0.2 dB of gain), or back some matched area in the halved kick cmims and
+       pull-ups.
+     - loft on 16 seeds at every CI corner, extracted
+     - open
+   * - Y3
+     - serious
+     - The kick follows VDD and the cmim corner. At ss, 1.32 V and -40 C, inside the
+       specification's ranges but not a CI corner, VB is near 0.52 V and the kick 0.78
+       to 0.86 V, so the pull-up's V_SG reaches 1.30 to 1.38 V. The table's 1.3095 V is
+       the same for two kick sizes, so it is the LO swing and not the pull-up.
+     - The kick drivers on a rail that does not follow VDD, which also removes the
+       kick's AM part, or the kick cmim sized at ff, wcs and 1.32 V (at most 11.9 um
+       square).
+     - device ratings at ss, 1.32 V, -40 C and at ff, wcs, 1.32 V, with the supply tone
+     - open
+   * - Y4
+     - moderate
+     - At sf_hot REST sits near 0.15 V, so the 4 um sink saturates at 26 to 37 uA, not
+       the 18 uA of its comment, and the held pull-up carries four times that. x comes
+       out 1.2 to 2.0 against 2.5, a hold loss of 1.0 to 2.2 dB, with 0.76 dB of gain
+       left at sf_hot before extraction.
+     - Two to four times less hold current, from a wider replica diode or a replica fed
+       by an IREF mirror of about 9 uA.
+     - gate-node AC frozen on at sf_hot, ss_hot and tt printing x and REST; conv at
+       sf_hot, sf_cold and ff_hot_low, extracted
+     - open
+   * - Y5
+     - moderate
+     - RF to gate coupling is -2.64 dB at tt (ratio 0.74). Reaching 0.8 needs an
+       18.5 um coupling cmim and a 31 % larger gate node, which takes the rise at
+       ss_cold to about 400 ps.
+     - The coupling and edge budgets cannot both hold with this switch. Split the gain
+       budget again with the coupling term at -2.6 dB and the hold by corner.
+     - gainterms at tt and sf_hot
+     - open (gate_coupling stays pending)
+   * - Y6
+     - moderate
+     - T1c rises in 309 ps and falls in 217 ps at ss_cold against 200 and 100 ps. Its
+       fs_cold edges were not run.
+     - A pull-down near 17 um for 100 ps (about 10 fF more on each gate, 80 fF on the
+       LO buffer), or a budget moved with its cost stated.
+     - switching at ss_cold, fs_cold and sf_hot, extracted
+     - open (gate_rise and gate_fall stay pending)
+   * - Y7
+     - moderate
+     - vb_bias with the IF buffer reads 39.9 and 40.9 dB in the landed split, and
+       neither block changes. The kick cmims put about 2.2 mV of tone on KRETURN, a new
+       path. Without a split of T1c its 44.0 and 43.2 dB may rest on cancellation.
+     - The split on T1c with KRETURN as a path of its own, and vb_bias's 10 MHz
+       rejection improved.
+     - `make split` on the built circuit
+     - open
+   * - Y8
+     - moderate
+     - At tt T1c's PM part fell from 63.6 to 47.3 dB and its total of 42.3 dB is the
+       lowest of the three corners shown, about 41.5 dB after extraction. ss_hot,
+       ff_cold and sf_hot were not run.
+     - Budget the ripple at every corner.
+     - ripple at the five CI corners and sf_hot, extracted
+     - open
+   * - Y9
+     - moderate
+     - Figures a build needs are missing from the table: gain at ss_cold, fs_cold,
+       sf_cold and ff_hot_low, the fs_cold edges, V_DS - V_dsat at every corner, the
+       ss_cold intercept and coupling, the hold's x, REST and KRETURN, vbloop and
+       start-up with the new load, and loft at the other corners.
+     - Fill them in before layout.
+     - conv, vbloop, startup, switching and loft at every CI corner and the crossings
+     - open

@@ -47,36 +47,35 @@ Top ports, in this order: `ebemix VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM2 TRI
 
 Every locked row runs on the extracted quad, with the other blocks as schematics, so each
 corner column below is an extracted figure. The figures come from `.ci/run` on a clean
-clone of commit "Real-number model of the mixer with its command bench, fit and tests;
-transistor two-tone record; a transconductor-width fault that fails the model's IIP3;
-ripple reads a settled window; datasheet with its plots" (2026-12-25), which writes them
-to build/signoff/ebemix/spec/values.csv and to each bench's run folder there. The same
-run on a clean clone of the clean-up commit after it ("Model and two-tone code read
-waveforms, windows, tones and single numbers through measure.py ...") wrote an
-identical values.csv. The first
-cut's column is its own sign-off run of 2026-12-24 (schematic, NMOS pass kicked above
-VDD), at its worst corner. LO feedthrough is the worst of 16 fixed mismatch seeds at each
-corner.
+clone of commit "Supply split bench and make target with its agreement check; fs_cold
+rows in the open items; ..." (2026-12-25), which writes them to
+build/signoff/ebemix/spec/values.csv and to each bench's run folder there. The circuit has
+not changed since the model commit ("Real-number model of the mixer with its command
+bench ..."), and at the four older corners every figure below reads as it did in that
+commit's run. fs_cold (fs, 1.08 V, -40 C, typical passives) joined the CI corners with
+the lock before it. The first cut's column is its own sign-off run of
+2026-12-24 (schematic, NMOS pass kicked above VDD), at its worst corner. LO feedthrough
+is the worst of 16 fixed mismatch seeds at each corner.
 
-| row (specification) | limit | tt, extracted | ss_hot, extracted | ss_cold, extracted | ff_cold, extracted | first cut, worst | status |
-|---|---|---|---|---|---|---|---|
-| conversion gain, dB | at least 5 | 8.57 | 9.45 | 12.05 | 8.47 | 6.11 | met |
-| supply power, mW | at most 12 | 9.65 | – | – | – | 5.85 | met (tt only) |
-| LO feedthrough, mV, worst of 16 seeds | at most 10 | 4.06 | 5.75 | 8.73 | 4.01 | 6.11 | met |
-| supply sideband rejection, dB | at least 40 | 44.2 | 31.7 | 30.2 | 46.6 | 25.2 | **not met**, pending |
-| its AM part, dB | | 45.1 | 35.4 | 35.9 | 64.4 | 27.2 | printed |
-| its PM part, dB | | 63.6 | 34.3 | 31.6 | 47.8 | 29.8 | printed |
-| VB's 10 MHz tone, mV | | 1.09 | 1.65 | 2.52 | 0.56 | – | printed |
-| gain slope against VB, dB/V | | -23.0 | 9.0 | 26.3 | -23.4 | – | printed |
-| VB loop phase margin, deg, worst LO state | at least 50 | 58.5 | 59.6 | 69.4 | 59.4 | 86.0 | met |
-| VB start-up settle, ns | at most 1000 | 640 | 790 | 900 | 540 | 460 | met |
-| VB start-up overshoot, % | at most 10 | 14.8 | 7.8 | 19.3 | 21.7 | 23.8 | **not met**, pending |
-| IF start-up settle, ns | at most 1000 | 550 | 520 | 800 | 470 | 350 | met |
-| DSB noise figure, dB (stretch) | at most 13 | 25.7 | 25.0 | 22.3 | 26.3 | 12.9 | not met, stretch |
-| input IIP3, dBm, model | at least -3 | 2.17 | 1.19 | -1.78 | 3.23 | – | met on the model |
-| IIP3, dBm, model (stretch) | at least 3 | 2.17 | 1.19 | -1.78 | 3.23 | – | not met, stretch |
-| model's gain against the transistors, dB | at most 0.5 | 0.03 | 0.07 | 0.05 | 0.17 | – | met |
-| IIP3, dBm, transistor two-tone at -25 dBm a tone (outside CI) | | -0.36 | – | -5.66 | – | – | below -3 at ss_cold, open |
+| row (specification) | limit | tt, extracted | ss_hot, extracted | ss_cold, extracted | ff_cold, extracted | fs_cold, extracted | first cut, worst | status |
+|---|---|---|---|---|---|---|---|---|
+| conversion gain, dB | at least 5 | 8.57 | 9.45 | 12.05 | 8.47 | 12.01 | 6.11 | met |
+| supply power, mW | at most 12 | 9.65 | – | – | – | – | 5.85 | met (tt only) |
+| LO feedthrough, mV, worst of 16 seeds | at most 10 | 4.06 | 5.75 | 8.73 | 4.01 | 9.95 | 6.11 | met |
+| supply sideband rejection, dB | at least 40 | 44.2 | 31.7 | 30.2 | 46.6 | 27.9 | 25.2 | **not met**, pending |
+| its AM part, dB | | 45.1 | 35.4 | 35.9 | 64.4 | 29.5 | 27.2 | printed |
+| its PM part, dB | | 63.6 | 34.3 | 31.6 | 47.8 | 33.3 | 29.8 | printed |
+| VB's 10 MHz tone, mV | | 1.09 | 1.65 | 2.52 | 0.56 | 1.43 | – | printed |
+| gain slope against VB, dB/V | | -23.0 | 9.0 | 26.3 | -23.4 | 77.1 | – | printed |
+| VB loop phase margin, deg, worst LO state | at least 50 | 58.5 | 59.6 | 69.4 | 59.4 | 71.7 | 86.0 | met |
+| VB start-up settle, ns | at most 1000 | 640 | 790 | 900 | 540 | 720 | 460 | met |
+| VB start-up overshoot, % | at most 10 | 14.8 | 7.8 | 19.3 | 21.7 | 26.1 | 23.8 | **not met**, pending |
+| IF start-up settle, ns | at most 1000 | 550 | 520 | 800 | 470 | 590 | 350 | met |
+| DSB noise figure, dB (stretch) | at most 13 | 25.7 | 25.0 | 22.3 | 26.3 | 18.3 | 12.9 | not met, stretch |
+| input IIP3, dBm, model | at least -3 | 2.17 | 1.19 | -1.78 | 3.23 | -0.30 | – | met on the model |
+| IIP3, dBm, model (stretch) | at least 3 | 2.17 | 1.19 | -1.78 | 3.23 | -0.30 | – | not met, stretch |
+| model's gain against the transistors, dB | at most 0.5 | 0.03 | 0.07 | 0.05 | 0.17 | 0.08 | – | met |
+| IIP3, dBm, transistor two-tone at -25 dBm a tone (outside CI) | | -0.36 | – | -5.66 | – | – | – | below -3 at ss_cold, open |
 
 The noise figure is an estimate from .noise with the quad frozen, and with the LO
 frozen the kicked pull-up sits in its weak state with V_SG = VB, a channel that the
@@ -85,34 +84,44 @@ nothing.
 
 Design rows of the project's own configuration, same run:
 
-| row | limit | tt, extracted | ss_hot, extracted | ss_cold, extracted | ff_cold, extracted | status |
-|---|---|---|---|---|---|---|
-| largest oxide voltage of a core device, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | met |
-| lowest n+ diffusion, V | at least -0.3 | -0.042 | -0.045 | -0.047 | -0.029 | met |
-| highest p+ over its n-well, V | at most 0.3 | 0.044 | 0.000 | 0.030 | 0.038 | met |
-| follower gate window, LO stopped / running, V | at least 0.15 | 0.236 / 0.233 | 0.294 / 0.292 | 0.193 / 0.189 | 0.184 / 0.180 | met |
-| VB inner loop phase margin, deg | at least 50 | 90.0 | 88.8 | 71.8 | 93.5 | met |
-| amplifier tail V_SD, V | at least 0.15 | 0.231 | 0.261 | 0.179 | 0.204 | met |
-| gate rise to VB - 10 mV, ps | at most 200 | 263 | 622 | 635 | 124 | **not met** |
-| gate fall to 50 mV, ps | at most 100 | 224 | 378 | 374 | 144 | **not met** |
-| RF to gate coupling, dB | at least -1.94 | -2.21 | -1.98 | -1.83 | -2.53 | **not met** |
-| LO chain delay, ps | at most 60 (ss_cold) | 30.8 | 58.5 | 62.0 | 5.9 | **not met** at ss_cold |
-| LO delay for +20 mV, ps | at most 2 | 1.33 | 2.00 | 2.62 | 1.07 | **not met** at ss_cold |
-| LO output stress, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | met |
-| LO buffer power, mW | at most 3 (tt) | 2.96 | – | – | – | met |
+| row | limit | tt, extracted | ss_hot, extracted | ss_cold, extracted | ff_cold, extracted | fs_cold, extracted | status |
+|---|---|---|---|---|---|---|---|
+| largest oxide voltage of a core device, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | 1.070 | met |
+| lowest n+ diffusion, V | at least -0.3 | -0.042 | -0.045 | -0.047 | -0.029 | -0.058 | met |
+| highest p+ over its n-well, V | at most 0.3 | 0.044 | 0.000 | 0.030 | 0.038 | 0.000 | met |
+| follower gate window, LO stopped / running, V | at least 0.15 | 0.236 / 0.233 | 0.294 / 0.292 | 0.193 / 0.189 | 0.184 / 0.180 | 0.140 / 0.136 | **not met** at fs_cold |
+| VB inner loop phase margin, deg | at least 50 | 90.0 | 88.8 | 71.8 | 93.5 | 101.2 | met |
+| amplifier tail V_SD, V | at least 0.15 | 0.231 | 0.261 | 0.179 | 0.204 | 0.169 | met |
+| gate rise to VB - 10 mV, ps | at most 200 | 263 | 622 | 635 | 124 | 624 | **not met** |
+| gate fall to 50 mV, ps | at most 100 | 224 | 378 | 374 | 144 | 235 | **not met** |
+| RF to gate coupling, dB | at least -1.94 | -2.21 | -1.98 | -1.83 | -2.53 | -1.89 | **not met** |
+| LO chain delay, ps | at most 60 (ss_cold) | 30.8 | 58.5 | 62.0 | 5.9 | 42.6 | **not met** at ss_cold |
+| LO delay for +20 mV, ps | at most 2 | 1.33 | 2.00 | 2.62 | 1.07 | 2.09 | **not met** at ss_cold and fs_cold |
+| LO output stress, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | 1.070 | met |
+| LO buffer power, mW | at most 3 (tt) | 2.96 | – | – | – | – | met |
 
 The switching bench also prints, for 20 mV more VDD, the mean gate-edge shift (-4.6 ps at
-tt, -8.6 ps at ss_hot, -8.0 ps at ss_cold, -2.9 ps at ff_cold), the release shift (-3.4,
--4.3, -5.1, -2.7 ps) and the plateau shift (0.8, 11.6, 13.6, 0.0 mV). The slow corners
-lose the sidebands through the PM part, as these shifts show. VB's own path is small: at
+tt, -8.6 ps at ss_hot, -8.0 ps at ss_cold, -2.9 ps at ff_cold, -6.1 ps at fs_cold), the
+release shift (-3.4, -4.3, -5.1, -2.7, -4.2 ps) and the plateau shift (0.8, 11.6, 13.6,
+0.0, 13.6 mV). The slow corners lose the sidebands through the PM part, as these shifts
+show, and fs_cold through its AM part too. VB's own path is small at most corners: at
 tt its 1.09 mV tone times the gain's slope against VB (23 dB/V) is 0.025 dB of gain
 swing, an AM sideband near -57 dB against the measured AM part of 45.1 dB, and at ss_cold
-2.52 mV times 26.3 dB/V gives about -48 dB against 35.9 dB. The slope changes sign
+2.52 mV times 26.3 dB/V gives about -48 dB against 35.9 dB. At fs_cold, where the gate
+stops 55 mV short of VB, the slope is 77 dB/V and VB's 1.43 mV tone alone gives about
+-44 dB. The slope changes sign
 between the corners, as does the gate's plateau against VB (above it at tt and ff_cold,
 below it at the slow corners); we have not traced the mechanism. The model's supply term,
 built from block runs, gives 31.1 dB at ss_hot, 27.1 dB at ss_cold and 47.5 dB at
 ff_cold, within 3 dB of these figures, but 55.3 dB at tt, where its AM part is 11 dB
 short.
+
+`make split` runs the ripple bench with one supply a block and the tone on one path at a
+time, at ss_cold and fs_cold. Its record, and three trials of a rebuilt gate switch and
+LO path against the ripple budget, are in the design notes ("Supply split of the kicked
+pull-up" and "Trials for the slow and skew corners"). A halved switch side whose pull-up
+gates rest on a replica level reached 44.0 dB at ss_cold and 43.2 dB at fs_cold on the
+schematic quad; it is not built yet, so every figure above is the landed circuit's.
 
 The quad alone (`signoff run signoff/quad.toml`) is DRC clean and matches its schematic
 in LVS, with 9414 um2 of area; its own row, the spread of the four gates' RF coupling,
@@ -207,6 +216,7 @@ that every failure stands in signoff/pending.
 | `make test` | CI: the quad's GDS and its two-rule check, `signoff run` on every configuration in signoff/, then the unit tests |
 | `make crossings` | the crossings, once outside CI (doc/crossings.rst) |
 | `make picture` | doc/quad_layout.png from the GDS |
+| `make split` | the supply split at ss_cold and fs_cold, once outside CI (design notes) |
 | `make twotone` | the transistor two-tone at tt and ss_cold, once outside CI (doc/twotone.rst) |
 | `make plots` | the datasheet's plots and the runs they draw from (after `make twotone`) |
 
@@ -231,6 +241,7 @@ tones are harmonics of 100 MHz, so a window of whole 10 ns periods gives exact D
 | switching | benches/switching.sp | switching term from the running gates, gate rise and fall, their shifts for 20 mV more VDD, and the core's device ratings |
 | quad | benches/quad.sp | RF to gate coupling of the drawn quad, its four gates' spread (signoff/quad.toml) |
 | model | model/model.py | the model's IIP3 and its conversion gain against a fresh transistor run, with the model's sidebands and the share of the gain that the held RF sample gives (see The model) |
+| split | benches/split.sp | the ripple bench with one supply a block and the tone on the chosen ones; recorded by `make split`, no row |
 | twotone | benches/twotone.sp | transistor two-tone at 900 and 910 MHz, IIP3 over the last 100 ns of 600 ns; recorded by `make twotone`, no row |
 | *_block | benches/blocks/*.sp | each block alone with its neighbours' loads |
 
