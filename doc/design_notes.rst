@@ -260,6 +260,16 @@ Trials for the slow and skew corners
   26 to 37 uA rather than 18 uA. So T1c is not built yet, the quad keeps the landed
   switch, and the build must take up those cases first.
 
+  Runs of T1c made afterwards for the figures the table lacked (schematic quad, signoff
+  sim, 2026-12-25) bear out two of those cases. Its LO feedthrough at fs_cold is
+  10.72 mV on seed 10 of 16, a met row lost. At ss, 1.32 V and -40 C its largest oxide
+  voltage is 1.385 V, against 1.312 V for the landed quad (extracted) at the same point.
+  The rest is within its limits: conversion gain 10.14, 11.18, 8.62 and 8.58 dB at
+  ss_cold, fs_cold, ss_hot and ff_cold and 7.40 and 6.33 dB at sf_cold and ff_hot_low,
+  sidebands 40.7 dB at ss_hot and 41.2 dB at sf_hot, VB phase margin 79.4 and
+  74.4 degrees at ss_cold and fs_cold, and a two-tone IIP3 of -3.88 dBm at ss_cold.
+  The gate still rises in 622 ps at ss_hot (313 ps at fs_cold, 168 ps at tt).
+
 LO buffer
 ---------
 

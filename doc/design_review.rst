@@ -705,7 +705,7 @@ names the run that the build must make.
        is under abs(VTP), or transconductors in stronger inversion at cold, each as a
        trial of its own.
      - transistor two-tone at ss_cold and fs_cold, extracted
-     - open
+     - open. A later schematic run of T1c reads -3.88 dBm at ss_cold.
    * - Y2
      - serious
      - LO feedthrough at ss_cold is 9.97 mV on 16 seeds against 10 mV on the
@@ -715,7 +715,7 @@ names the run that the build must make.
        0.2 dB of gain), or back some matched area in the halved kick cmims and
        pull-ups.
      - loft on 16 seeds at every CI corner, extracted
-     - open
+     - Confirmed on the schematic: T1c reads 10.72 mV at fs_cold on seed 10. Open.
    * - Y3
      - serious
      - The kick follows VDD and the cmim corner. At ss, 1.32 V and -40 C, inside the
@@ -726,7 +726,8 @@ names the run that the build must make.
        kick's AM part, or the kick cmim sized at ff, wcs and 1.32 V (at most 11.9 um
        square).
      - device ratings at ss, 1.32 V, -40 C and at ff, wcs, 1.32 V, with the supply tone
-     - open
+     - Confirmed: the switching bench at ss_cold with VDD at 1.32 V reads 1.385 V for
+       T1c (schematic) against 1.312 V for the landed quad (extracted). Open.
    * - Y4
      - moderate
      - At sf_hot REST sits near 0.15 V, so the 4 um sink saturates at 26 to 37 uA, not
