@@ -270,6 +270,15 @@ Trials for the slow and skew corners
   74.4 degrees at ss_cold and fs_cold, and a two-tone IIP3 of -3.88 dBm at ss_cold.
   The gate still rises in 622 ps at ss_hot (313 ps at fs_cold, 168 ps at tt).
 
+  T1d took up two of the reading's fixes on a copy of T1c: a 16 um replica diode, so
+  that the held pull-ups carry half the current density at sf_hot, and an 11.9 um kick
+  cmim for the rating (schematic quad, signoff sim, 2026-12-25). The gain at sf_hot rose
+  from 5.76 to 7.38 dB and the sidebands read 44.5 dB at ss_cold and 41.8 dB at fs_cold,
+  but the largest oxide voltage at ss, 1.32 V and -40 C only fell from 1.385 to 1.381 V
+  (the pull-up of one gate), the LO feedthrough at fs_cold rose to 10.97 mV on seed 10,
+  and the gate now rises in 350 ps at ss_cold. The rating needs the kick's depth to stop
+  following VDD, not a smaller cmim.
+
 LO buffer
 ---------
 
