@@ -10,7 +10,7 @@ XKB VDD VSS LOA KB kick_driver
 * IF pole and common-mode capacitance
 * with the drains and the buffer's input, a pole near 300 MHz; the common-mode part
 * filters the 1.6 GHz current of the edges, when both devices of a side are partly off
-XCIF IFPC IFNC cap_cmim w=6u l=6u
+XCIF IFPC IFNC cap_cmim w=8u l=8u
 XCCMP IFPC VSS cap_cmim w=6u l=6u
 XCCMN IFNC VSS cap_cmim w=6u l=6u
 

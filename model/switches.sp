@@ -3,7 +3,7 @@ Ebemix model block: the gate node's switches
 .option reltol=1e-6 abstol=1e-14
 
 * pull-up copy, source and n-well together
-XPU PUD PUG PUS PUS sg13_lv_pmos w=64u l=0.13u ng=16
+XPU PUD PUG PUS PUS sg13_lv_pmos w=32u l=0.13u ng=8
 VPUS PUS 0 0.6
 VPUG PUG 0 0
 VPUD PUD 0 0.6
