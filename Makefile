@@ -56,6 +56,8 @@ crossings: layout
 	mkdir -p build/crossings
 	signoff sim $(CROSS) conv ripple lo_buffer_block vb_bias_block if_buffer_block \
 	  --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
+	signoff sim $(CROSS) switching --corner ss_cold_high,ff_cold_wcs --samples 0 -j $(JOBS) \
+	  --out build/crossings/ratings 2>&1 | tee build/crossings/ratings.log
 	signoff sim $(CROSS) conv --corner ss_hot --samples 16 -j $(JOBS) \
 	  --out build/crossings/seeds 2>&1 | tee build/crossings/seeds.log
 	for ramp in 10n 1u; do \
