@@ -38,7 +38,7 @@ XLO VDDL 0 LOP LON LOA LOB lo_buffer
 XQ VDDQ 0 VB RFP RFN LOA LOB KA KB IFPC IFNC quad
 XKA VDDK 0 LOB KA kick_driver
 XKB VDDK 0 LOA KB kick_driver
-XCIF IFPC IFNC cap_cmim w=6u l=6u
+XCIF IFPC IFNC cap_cmim w=8u l=8u
 XCCMP IFPC 0 cap_cmim w=6u l=6u
 XCCMN IFNC 0 cap_cmim w=6u l=6u
 CWKA KA 0 10f
