@@ -60,12 +60,14 @@ crossings: layout
 	  --out build/crossings/ratings 2>&1 | tee build/crossings/ratings.log
 	signoff sim $(CROSS) conv --corner ss_hot --samples 16 -j $(JOBS) \
 	  --out build/crossings/seeds 2>&1 | tee build/crossings/seeds.log
-	for ramp in 10n 1u; do \
-	  signoff sim $(CROSS) startup --corner tt --at ramp=$$ramp --out build/crossings/ramp_$$ramp \
-	    2>&1 | tee build/crossings/ramp_$$ramp.log; \
-	done
+	# the three start-up cases are single runs of about 13 minutes, so they run side by side
+	signoff sim $(CROSS) startup --corner tt --at ramp=10n --out build/crossings/ramp_10n \
+	  > build/crossings/ramp_10n.log 2>&1 & \
+	signoff sim $(CROSS) startup --corner tt --at ramp=1u --out build/crossings/ramp_1u \
+	  > build/crossings/ramp_1u.log 2>&1 & \
 	signoff sim $(CROSS) startup --corner tt --at lo_delay=500n --out build/crossings/late_lo \
-	  2>&1 | tee build/crossings/late_lo.log
+	  > build/crossings/late_lo.log 2>&1 & \
+	wait; cat build/crossings/ramp_10n.log build/crossings/ramp_1u.log build/crossings/late_lo.log
 
 # the supply split, once outside CI (doc/design_notes.rst): the ripple bench and the
 # split deck with the tone on one path's supplies at a time, at ss_cold and fs_cold on
@@ -102,11 +104,11 @@ split_table:
 	    | tee $(SPLIT)/$$corner.txt; test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
 
-# the transistor two-tone, once outside CI (doc/twotone.rst): tt and ss_cold at -25 and
+# the transistor two-tone, once outside CI (doc/twotone.rst): tt, ss_cold and fs_cold at -25 and
 # -20 dBm per tone (EMF per half 25.15 and 44.72 mV), each run in its own folder with its
 # log; the two levels of a corner run side by side, so at most 2 jobs
 .PHONY: twotone
-TWOTONE_CORNERS := tt ss_cold
+TWOTONE_CORNERS := tt ss_cold fs_cold
 TWOTONE_LEVELS := m25:25.15m m20:44.72m
 twotone: SHELL := /bin/bash
 twotone: .SHELLFLAGS := -o pipefail -c

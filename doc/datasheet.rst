@@ -12,9 +12,11 @@ current, and a source-follower buffer drives the IF pins.
 To use it, we apply the LO as a differential sine at LOP and LON and the RF at RFP and
 RFN, feed 50 uA into IREF, and tie TRIM2 to VDD and TRIM1 and TRIM0 to VSS. The LO and
 RF pins are AC-coupled inside, so no bias network is needed in front of them. The IF
-comes out at IFP and IFN, 0.58 V above VSS at tt (the mean over conv's window in the CI
-run named in section Performance), and is specified into 1 pF between the two pins. After a 100 ns supply ramp, VB and the IF settle within 1 us of
-VDD reaching 90 % of its final value. The mixer has no logic and no enable.
+comes out at IFP and IFN, 0.57 V above VSS at tt and 0.56 to 0.64 V over the five
+corners (the mean of each pin over conv's 40 ns window, read from conv.dat of the CI run
+named in section Performance), and is specified into 1 pF between the two pins. After a
+100 ns supply ramp, VB and the IF settle within 1 us of VDD reaching 90 % of its final
+value. The mixer has no logic and no enable.
 
 Pins
 ----
@@ -26,7 +28,7 @@ pin       direction  use
 ========  =========  ===========================================================
 VDD       supply     positive supply, which the chip's logic may share
 VSS       supply     ground
-RFP, RFN  input      differential RF. Each pin is two 0.72 pF cmim capacitors to
+RFP, RFN  input      differential RF. Each pin is two 0.36 pF cmim capacitors to
                      the transconductor gates and has no DC path. The testbenches
                      drive each pin from 50 ohm at 0 V DC.
 LOP, LON  input      differential LO, AC-coupled into a self-biased buffer. Each
@@ -70,24 +72,20 @@ ff_cold  ff       1.32 V  -40 C        bcs
 fs_cold  fs       1.08 V  -40 C        typical
 =======  =======  ======  ===========  =================
 
-fs_cold joined the sign-off corners after the tables below were written, and they show
-the other four. Its figures, from a later clean-clone run of the same circuit, are in
-the README's Results. There the sidebands read 27.9 dB, the start-up overshoot 26.1 %
-and the follower gate window 0.140 V, each worse than at any other corner, and the LO
-feedthrough 9.95 mV on its worst seed.
-
 Performance
 -----------
 
 Every figure in this section comes from ``.ci/run`` (``make test``, which runs
-``signoff run`` on each configuration) on a clean clone of commit "Real-number model of
-the mixer with its command bench, fit and tests; transistor two-tone record; a
-transconductor-width fault that fails the model's IIP3; ripple reads a settled window;
-datasheet with its plots" (bd2e8a3, 2026-12-25). The whole-mixer testbenches simulate the quad from its extracted layout and
-the other blocks as schematics with estimated wire capacitance. signoff's table marks
-every figure of this configuration "on the schematic", because three of its four cells
-are simulated as schematics. The block testbenches simulate their block's schematic, and
-the source column says what each one loads it with.
+``signoff run`` on each configuration) on a clean clone of commit 14cf148 ("Split deck:
+the 8 um IF pole capacitor of the built core", 2026-12-26), with an empty HOME, run on
+2026-12-26. Its figures equal, to the digits printed, those of the clean-clone run of
+commit 674b626 ("Gate switch built as the second cut ..."), the circuit's own commit,
+which later commits do not change. The whole-mixer testbenches simulate the quad from
+its extracted layout and the other blocks as schematics with estimated wire
+capacitance. signoff's table marks every figure of this configuration "on the
+schematic", because three of its four cells are simulated as schematics. The block
+testbenches simulate their block's schematic, and the source column says what each one
+loads it with.
 
 =============  =============================================================================
 source         testbench and what it simulates
@@ -105,183 +103,199 @@ IF block       if_buffer_block: the IF buffer's schematic, with the core's IF no
 quad           quad: the extracted quad alone, with VB from an ideal 0.44 V source
 =============  =============================================================================
 
-The specification's rows follow. LO feedthrough is the worst of 16 fixed mismatch seeds
-at each corner (sample 8 at ss_cold is the worst of all). Rows that are not met stand in
-the project's list of open items with their reasons.
+signoff/quad.toml gained the fs_cold corner after that run; its fs_cold figure, the
+quad's coupling spread, is from ``signoff sim signoff/quad.toml quad --corner fs_cold``
+on the same circuit (2026-12-26).
 
-===============================  ============  =====  ======  =======  =======  ======  ====================
-row                              limit         tt     ss_hot  ss_cold  ff_cold  source  status
-===============================  ============  =====  ======  =======  =======  ======  ====================
-conversion gain, dB              at least 5    8.57   9.45    12.05    8.47     mixer   met
-conversion gain at tt alone, dB  at least 5    8.57                             mixer   met
-LO feedthrough, mV peak diff.    at most 10    4.06   5.75    8.73     4.01     mixer   met
-supply sideband rejection, dB    at least 40   44.21  31.74   30.23    46.65    mixer   **not met**, pending
-VB loop phase margin, deg        at least 50   58.5   59.6    69.4     59.4     mixer   met
-VB start-up settle, ns           at most 1000  640    790     900      540      mixer   met
-VB start-up overshoot, %         at most 10    14.8   7.8     19.3     21.7     mixer   **not met**, pending
-IF start-up settle, ns           at most 1000  550    520     800      470      mixer   met
-supply power, mW                 at most 12    9.65                             mixer   met
-DSB noise figure, dB (stretch)   at most 13    25.7   25.0    22.3     26.3     frozen  not met, stretch
-===============================  ============  =====  ======  =======  =======  ======  ====================
+The specification's rows follow. LO feedthrough is the worst of 16 fixed mismatch seeds
+at each corner (sample 13 is the worst at four corners, sample 15 at ss_hot). Rows that
+are not met stand in the project's list of open items with their reasons.
+
+===============================  ============  =====  ======  =======  =======  =======  ======  ====================
+row                              limit         tt     ss_hot  ss_cold  ff_cold  fs_cold  source  status
+===============================  ============  =====  ======  =======  =======  =======  ======  ====================
+conversion gain, dB              at least 5    8.57   8.88    10.52    9.10     11.06    mixer   met
+conversion gain at tt alone, dB  at least 5    8.57                                      mixer   met
+LO feedthrough, mV peak diff.    at most 10    3.69   5.36    5.80     3.90     6.63     mixer   met
+supply sideband rejection, dB    at least 40   45.0   36.3    39.4     41.7     38.4     mixer   **not met**, pending
+VB loop phase margin, deg        at least 50   66.0   68.2    79.3     65.0     74.4     mixer   met
+VB start-up settle, ns           at most 1000  620    730     850      530      700      mixer   met
+VB start-up overshoot, %         at most 10    14.0   6.9     25.6     21.5     26.9     mixer   **not met**, pending
+IF start-up settle, ns           at most 1000  490    590     750      430      580      mixer   met
+supply power, mW                 at most 12    9.06                                      mixer   met
+DSB noise figure, dB (stretch)   at most 13    25.9   25.1    23.3     26.7     20.4     frozen  not met, stretch
+===============================  ============  =====  ======  =======  =======  =======  ======  ====================
 
 The noise figure is an estimate from .noise with the quad frozen in each switch state
 and averaged, because ngspice has no periodic noise analysis. With the LO frozen, the
-pull-up of each on gate sits in its weak state (V_SG = VB), a channel on the gate node
-that the first cut's NMOS pass device did not have. The row is a stretch aim and gates
-nothing.
+pull-up of each on gate sits in its held state (its gate at REST), a channel on the gate
+node that the first cut's NMOS pass device did not have. The row is a stretch aim and
+gates nothing.
 
 Three rows are judged on the real-number model (section Linearity and the model), whose
 parameters the model bench fits from block simulations at the same corner, quad
 extracted. Its conversion gain is compared with a fresh transistor run of the whole
 mixer in the same bench.
 
-===============================  ============  =====  ======  =======  =======  ======  ====================
-row                              limit         tt     ss_hot  ss_cold  ff_cold  source  status
-===============================  ============  =====  ======  =======  =======  ======  ====================
-input IIP3, dBm                  at least -3   2.17   1.19    -1.78    3.23     model   met on the model
-input IIP3, dBm (stretch)        at least 3    2.17   1.19    -1.78    3.23     model   not met, stretch
-model against transistors, dB    at most 0.5   0.03   0.07    0.05     0.17     model   met
-===============================  ============  =====  ======  =======  =======  ======  ====================
+===============================  ============  =====  ======  =======  =======  =======  ======  ====================
+row                              limit         tt     ss_hot  ss_cold  ff_cold  fs_cold  source  status
+===============================  ============  =====  ======  =======  =======  =======  ======  ====================
+input IIP3, dBm                  at least -3   2.03   1.05    -1.67    2.41     -1.03    model   met on the model
+input IIP3, dBm (stretch)        at least 3    2.03   1.05    -1.67    2.41     -1.03    model   not met, stretch
+model against transistors, dB    at most 0.5   0.13   0.03    0.03     0.15     0.04     model   met
+===============================  ============  =====  ======  =======  =======  =======  ======  ====================
 
-The model's IIP3 is optimistic. The transistor two-tone, outside CI, gives -0.36 dBm at
-tt and -5.66 dBm at ss_cold (next section), so at ss_cold the circuit itself misses the
-specification's -3 dBm although the row passes on the model.
+The model's IIP3 is optimistic. The transistor two-tone, outside CI, gives -1.51 dBm at
+tt, -4.13 dBm at ss_cold and -4.25 dBm at fs_cold at -25 dBm a tone (section Linearity
+and the model), so at ss_cold and fs_cold the circuit itself misses the specification's
+-3 dBm although the row passes on the model.
 
 The project adds its design rows, each guarding a case that the specification's
 rows alone would pass. The LO chain delay is judged at ss_cold only and the LO buffer's
-power at tt only.
+power at tt only; the delay at the other corners is printed for the record.
 
-===========================================  ==============  ======  ======  =======  =======  ========  ===============================
-row                                          limit           tt      ss_hot  ss_cold  ff_cold  source    status
-===========================================  ==============  ======  ======  =======  =======  ========  ===============================
-VB at start-up end against steady state, %   at most 1       0.034   0.562   0.138    0.009    mixer     met
-IF at start-up end against steady state, dB  at most 1       0.002   0.098   0.030    0.001    mixer     met
-VB follower gate, LO stopped, V              at least 0.15   0.236   0.294   0.193    0.184    VB block  met
-VB follower gate, LO running, V              at least 0.15   0.233   0.292   0.189    0.180    VB block  met
-VB inner loop phase margin, deg              at least 50     90.0    88.8    71.8     93.5     mixer     met
-IF buffer source V_SD, V                     at least 0.15   0.603   0.450   0.386    0.749    IF block  met
-VB source V_SD, V                            at least 0.15   0.761   0.608   0.553    0.905    VB block  met
-amplifier tail V_SD, V                       at least 0.15   0.231   0.261   0.179    0.204    VB block  met
-gate rise to VB - 10 mV, ps                  at most 200     263     622     635      124      mixer     **not met**, pending
-gate fall to 50 mV, ps                       at most 100     224     378     374      144      mixer     **not met**, pending
-RF to gate coupling, dB                      at least -1.94  -2.21   -1.98   -1.83    -2.53    frozen    **not met**, pending
-LOA and LOB rise 20-80 %, ps                 at most 50      45.9    47.8    41.7     46.9     LO block  met
-LOA and LOB fall 20-80 %, ps                 at most 50      35.8    41.3    37.9     33.9     LO block  met
-LOA duty cycle, %                            47 to 53        51.3    50.3    49.2     52.6     LO block  met
-LO chain delay at ss_cold, ps                at most 60                      62.0              LO block  **not met**, pending
-LO delay change for 20 mV more VDD, ps       at most 2       1.33    1.995   2.62     1.07     LO block  **not met** at ss_cold, pending
-LO buffer power at tt, mW                    at most 3       2.96                              LO block  met
-LO output stress, V                          at most 1.32    1.187   1.070   1.075    1.308    LO block  met
-largest oxide voltage of a core device, V    at most 1.32    1.186   1.070   1.075    1.308    mixer     met
-lowest n+ diffusion, V                       at least -0.3   -0.042  -0.045  -0.047   -0.029   mixer     met
-highest p+ over its n-well, V                at most 0.3     0.043   0.000   0.030    0.038    mixer     met
-spread of the four gates' RF coupling, dB    at most 0.1     0.024   0.031   0.030    0.020    quad      met
-===========================================  ==============  ======  ======  =======  =======  ========  ===============================
+===========================================  ==============  ======  ======  =======  =======  =======  ========  ===============================
+row                                          limit           tt      ss_hot  ss_cold  ff_cold  fs_cold  source    status
+===========================================  ==============  ======  ======  =======  =======  =======  ========  ===============================
+VB at start-up end against steady state, %   at most 1       0.026   0.116   0.038    0.004    0.013    mixer     met
+IF at start-up end against steady state, dB  at most 1       0.001   0.023   0.017    0.000    0.002    mixer     met
+VB follower gate, LO stopped, V              at least 0.15   0.236   0.294   0.193    0.184    0.140    VB block  **not met** at fs_cold, pending
+VB follower gate, LO running, V              at least 0.15   0.233   0.292   0.189    0.180    0.136    VB block  **not met** at fs_cold, pending
+VB inner loop phase margin, deg              at least 50     101.7   102.2   100.5    101.0    100.4    mixer     met
+IF buffer source V_SD, V                     at least 0.15   0.603   0.450   0.386    0.749    0.418    IF block  met
+VB source V_SD, V                            at least 0.15   0.761   0.608   0.553    0.905    0.632    VB block  met
+amplifier tail V_SD, V                       at least 0.15   0.231   0.261   0.179    0.204    0.169    VB block  met
+gate rise to VB - 10 mV, ps                  at most 200     238     622     634      103      624      mixer     **not met**, pending
+gate fall to 50 mV, ps                       at most 100     135     216     222      93       150      mixer     **not met**, pending
+RF to gate coupling, dB                      at least -1.94  -2.93   -2.65   -2.67    -3.33    -2.89    frozen    **not met**, pending
+LOA and LOB rise 20-80 %, ps                 at most 50      47.7    49.1    42.5     48.0     43.9     LO block  met
+LOA and LOB fall 20-80 %, ps                 at most 50      35.6    40.5    37.2     34.0     34.9     LO block  met
+LOA duty cycle, %                            47 to 53        51.3    50.3    49.2     52.5     50.1     LO block  met
+LO chain delay, ps                           at most 60      30.2    57.7    61.1     5.6      41.9     LO block  **not met** at ss_cold, pending
+LO delay change for 20 mV more VDD, ps       at most 2       1.31    1.97    2.59     1.05     2.06     LO block  **not met** at ss_cold and fs_cold, pending
+LO buffer power at tt, mW                    at most 3       2.96                                       LO block  met
+LO output stress, V                          at most 1.32    1.187   1.070   1.075    1.308    1.070    LO block  met
+largest oxide voltage of a core device, V    at most 1.32    1.188   1.071   1.152    1.310    1.101    mixer     met
+lowest n+ diffusion, V                       at least -0.3   -0.056  -0.057  -0.063   -0.035   -0.073   mixer     met
+highest p+ over its n-well, V                at most 0.3     0.009   0.000   0.000    0.022    0.008    mixer     met
+spread of the four gates' RF coupling, dB    at most 0.1     0.025   0.028   0.028    0.023    0.026    quad      met
+===========================================  ==============  ======  ======  =======  =======  =======  ========  ===============================
 
-The gate edges are slower than their design budgets, because the 0.9 pF gate node is
-charged by the weak pull-up once the kick has decayed and discharged by an 8 um
-pull-down. The conversion gain, which these budgets protect, is met at all four corners.
+At ss_hot, ss_cold and fs_cold the gate stops short of VB (by 48, 16 and 25 mV), so it
+never reaches VB - 10 mV and the switching bench counts the whole half period as its
+rise. The kick's depth follows VDD and the drawn quad's wiring on each K divides it
+(README, The gate node). The fall is set by the 8 um pull-down against the gate node,
+and the RF coupling by the 0.36 pF coupling cmim against the same node. The conversion
+gain, which these budgets protect, is met at every corner. The largest oxide voltage
+leaves 10 mV at ff_cold; at ss, 1.32 V and -40 C, which is no CI corner, it reaches
+1.361 V (section Crossings and mismatch).
 
 .. figure:: conversion_gain_corners.png
 
    Conversion gain at each corner, with the quad extracted, from the values.csv of the
-   CI run of commit bd2e8a3 named above. Drawn by
+   CI run of commit 14cf148 named above. Drawn by
    ``python3 doc/plots/conversion_gain_corners.py VALUES`` with that file as VALUES.
 
 Conversion gain against frequency
 ---------------------------------
 
 The mixer can be used a little away from its 900 MHz design point. With the LO kept at
-800 MHz, the conversion gain at tt stays within 0.75 dB of its 8.60 dB peak for IFs
-from 25 to 200 MHz, and above 100 MHz it falls with the core's IF pole near 300 MHz.
+800 MHz, the conversion gain at tt peaks at 8.72 dB for a 50 MHz IF, stays within
+0.64 dB of that from 25 to 150 MHz and falls to 7.34 dB at 200 MHz, with the core's IF
+pole near 340 MHz.
 
 .. figure:: conversion_gain_frequency.png
 
    Conversion gain against RF frequency at tt, IF over RF at the pins over the last
-   40 ns of each 240 ns run. From ``signoff sim signoff/ebemix.toml conv --corner tt
-   --at rf_hz=825meg,850meg,875meg,900meg,925meg,950meg,975meg,1000meg -j 1 --out
-   build/plots/conv_sweep`` on 2026-12-25, quad extracted, drawn by
-   ``python3 doc/plots/conversion_gain_frequency.py build/plots/conv_sweep``. The run
-   used commit 6dd2e95 with the RF frequency made a stimulus parameter (rf_hz), which
-   was not yet committed. Its 900 MHz point equals the CI figure (8.57 dB). Other
-   corners were not swept.
+   40 ns of each 240 ns run, each at its own IF. From ``signoff sim
+   signoff/ebemix.toml conv --corner tt --at
+   rf_hz=825meg,850meg,875meg,900meg,925meg,950meg,975meg,1000meg -j 3 --out
+   build/plots/conv_sweep`` on a tree of commit 14cf148 (2026-12-26), quad extracted,
+   drawn by ``python3 doc/plots/conversion_gain_frequency.py build/plots/conv_sweep``.
+   The conv bench's own figure reads the 100 MHz bin and means nothing away from
+   900 MHz; the script takes each run's own IF. Its 900 MHz point equals the CI figure
+   (8.57 dB). Other corners were not swept.
 
 Supply rejection
 ----------------
 
-A 20 mV, 10 MHz tone on VDD reaches the IF through the gain (VB, the kick amplitude and
-the drains follow the supply) and through the phase (the LO buffer's delay, the kick
-drivers' edges and the instant at which each pull-up lets go of its gate). The
-specification asks for sidebands at 90 and 110 MHz at least 40 dB below the IF at every
-corner. The row is met at tt and ff_cold and missed by 8 to 10 dB at the slow corners,
-where the PM part sets it. The ripple testbench reads the last 100 ns of a 500 ns run,
-after VB has settled from its operating point.
+A 20 mV, 10 MHz tone on VDD reaches the IF through the gain (VB, the kick's depth, the
+gates' held level and the drains follow the supply) and through the phase (the LO
+buffer's delay, the kick drivers' edges and the instant at which each pull-up lets go of
+its gate). The specification asks for sidebands at 90 and 110 MHz at least 40 dB below
+the IF at every corner. The row is met at tt and ff_cold and missed by 0.6 to 3.7 dB at
+the slow corners; the PM part sets it at ss_hot, and the two parts are about even at
+fs_cold. The ripple testbench reads the last 100 ns of a 500 ns run, after VB has
+settled from its operating point.
 
-=======  =========  =======  =======  ============  ======================
-corner   sidebands  AM part  PM part  VB at 10 MHz  model, sidebands
-=======  =========  =======  =======  ============  ======================
-tt       44.2 dB    45.1 dB  63.6 dB  1.09 mV       55.3 dB
-ss_hot   31.7 dB    35.4 dB  34.3 dB  1.65 mV       31.1 dB
-ss_cold  30.2 dB    35.9 dB  31.6 dB  2.52 mV       27.1 dB
-ff_cold  46.6 dB    64.4 dB  47.8 dB  0.56 mV       47.5 dB
-=======  =========  =======  =======  ============  ======================
+=======  =========  =======  =======  ============  ==========================
+corner   sidebands  AM part  PM part  VB at 10 MHz  model: sidebands (AM, PM)
+=======  =========  =======  =======  ============  ==========================
+tt       45.0 dB    47.3 dB  50.8 dB  0.89 mV       47.3 dB (48.8, 54.2)
+ss_hot   36.3 dB    43.3 dB  39.0 dB  0.49 mV       36.1 dB (46.0, 36.6)
+ss_cold  39.4 dB    46.8 dB  44.3 dB  1.13 mV       39.5 dB (54.4, 40.8)
+ff_cold  41.7 dB    45.5 dB  46.7 dB  0.55 mV       42.0 dB (45.5, 46.8)
+fs_cold  38.4 dB    43.9 dB  43.8 dB  0.93 mV       38.9 dB (44.3, 41.5)
+=======  =========  =======  =======  ============  ==========================
 
-The model's column is its supply term for the same tone (section Linearity and the
-model). It follows the transistors within 3 dB at three corners and reads 11 dB high at
-tt, where it misses part of the AM.
+The AM and PM parts come from the sum and difference of the two sidebands, so they add
+in phase only where the sidebands' phases line up. The model's column is its supply
+term for the same tone (section Linearity and the model). Its totals follow the
+transistors within 0.6 dB at four corners and read 2.3 dB high at tt; its parts differ
+more (at ss_cold it puts nearly all of the sideband in the PM part, where the
+transistors split it more evenly), so the ripple testbench's figures stand for the
+supply.
 
 .. figure:: if_spectrum.png
 
-   Spectrum of v(IFP) - v(IFN) over the last 100 ns of the ripple testbench as it stood
-   at commit 6dd2e95 (window 160 to 260 ns), 20 mV at 10 MHz on VDD, against the IF at
-   100 MHz, with the lines at 90, 100 and 110 MHz in red. The other lines near the IF
-   come from VB's settling in that window, which the testbench now avoids. From
-   ``signoff sim signoff/ebemix.toml ripple --corner tt -j 1 --out build/plots/ripple_tt``
-   and the same command at ss_cold on 2026-12-25, quad extracted. Drawn by
+   Spectrum of v(IFP) - v(IFN) over the last 100 ns of the 500 ns ripple testbench
+   (window 400 to 500 ns), 20 mV at 10 MHz on VDD, against the IF at 100 MHz, with the
+   lines at 90, 100 and 110 MHz in red, at tt and ss_cold. From the ripple runs of the
+   CI run of commit 14cf148 named in section Performance, quad extracted. Drawn by
    ``python3 doc/plots/if_spectrum.py tt=TT ss_cold=SS_COLD`` with each run's
-   ripple.dat. It was not redrawn from the 500 ns testbench.
+   ripple.dat (build/signoff/ebemix/spec/ripple/CORNER/ripple.dat).
 
 Start-up
 --------
 
 The bias generator holds its follower gate at VSS until about 250 ns after the supply
-comes up, so VB first rests near 0.31 V. After the release the amplifier slews the
-follower gate faster than VB can follow, and VB overshoots its final value by 14.8 % at
-tt before it settles. The overshoot row is not met and is pending.
+comes up, so VB first rests near 0.33 V. After the release the amplifier slews the
+follower gate faster than VB can follow, and VB overshoots its final value by 14.0 % at
+tt and by up to 26.9 % (fs_cold) before it settles. The overshoot row is not met and is
+pending.
 
 .. figure:: vb_startup.png
 
    VB and VDD after a 100 ns ramp of VDD and IREF with the LO and RF running, at tt.
    The lower plot shows VB with its 10 ns mean, the ±1 % band of the settle row and the
-   +10 % limit of the overshoot row. From ``signoff sim signoff/ebemix.toml startup
-   --corner tt --out build/plots/startup_tt`` on 2026-12-25, quad extracted, on the same
-   tree as the sweep above, which reproduces the CI figures (640 ns, 14.8 %, 550 ns).
-   Drawn by ``python3 doc/plots/vb_startup.py`` with the run's startup.dat and
-   startup_reference.dat. Other corners were not run for this plot.
+   +10 % limit of the overshoot row. From the startup run at tt of the CI run of commit
+   14cf148 named in section Performance (620 ns, 14.0 %, 490 ns), quad extracted.
+   Drawn by ``python3 doc/plots/vb_startup.py`` with that run's startup.dat and
+   startup_reference.dat.
 
 Crossings and mismatch
 ----------------------
 
-Outside CI the mixer and each block's shortest testbench ran once at seven crossings of
+Outside CI the mixer and each block's shortest testbench ran once at eight crossings of
 process, supply, temperature and passives that the specification's ranges allow but the
-four corners do not cover (Crossings, section "Whole mixer" and the block sections after
-it). That run is ``make crossings``, whose commands Crossings names, on commit "Layout
-script: coupling capacitor and kick resistor sizes in one place; CI prints the open
-items and installs klayout's module", with the quad extracted. The mixer converts at
-all crossings, from 5.84 dB (ff_hot_low) to 11.97 dB (fs_cold), except at sf_hot, where
-it gives 4.35 dB against the specification's 5 dB. There the slow NMOS raises VB while
-the fast PMOS makes the pull-up's weak state too strong, so the gate node loses its high
-impedance to the RF. Supply power reaches 12.46 mW at ff_cold_wcs, where the
-specification does not bound it. The other misses at the crossings are design budgets
-of the LO buffer and the bias generator, which Crossings lists with their figures.
+five corners do not cover, and the switching testbench at two crossings of the highest
+supply (Crossings, sections "Whole mixer" to "IF buffer"). That run is ``make
+crossings``, whose commands Crossings names, on commit 14cf148 with the quad extracted.
+The mixer converts at every crossing, from 7.04 dB (sf_hot) to 11.16 dB (fs_cold_wcs).
+The supply sidebands miss at four crossings, worst at ss_cold_bcs (34.3 dB). At ss,
+1.32 V and -40 C the largest oxide voltage of a core device is 1.361 V, above the
+1.32 V rating: the kick's depth follows VDD, and VB is highest at ss and cold. Supply
+power reaches 11.58 mW at ff_cold_wcs, where the specification does not bound it. The
+other misses at the crossings are design budgets of the LO buffer and the bias
+generator, which Crossings lists with their figures.
 
 The replica's mismatch moves the current of all core devices, so the conversion gain
-also ran on 16 fixed mismatch seeds at ss_hot (Crossings, section "Mismatch and start-up
-cases"). It spans 9.34 to 9.54 dB with a sigma of 0.043 dB, against 9.45 dB without
-mismatch. The start-up cases of that section (a 10 ns and a 1 us supply ramp, and the
-LO starting 500 ns late) settle within 700 ns, and VB overshoots by 9.95 % (1 us ramp)
-to 14.8 % (10 ns ramp). The transistor two-tone at tt and ss_cold is in section
-Linearity and the model.
+also ran on 16 fixed mismatch seeds at ss_hot, the lowest-gain corner (Crossings,
+section "Mismatch and start-up cases"). It spans 8.77 to 8.94 dB with a sigma of
+0.050 dB, against 8.88 dB without mismatch. The start-up cases of that section (a 10 ns and a 1 us
+supply ramp, and the LO starting 500 ns late) settle within 660 ns, and VB overshoots by
+6.9 % (1 us ramp) to 14.1 % (10 ns ramp). The transistor two-tone at
+tt, ss_cold and fs_cold is in section Linearity and the model.
 
 Linearity and the model
 -----------------------
@@ -295,36 +309,41 @@ two parameter files that the model bench writes at each corner into its run fold
 source. It carries the conversion gain, the third-order nonlinearity of the gates, the
 drains, the loads and the buffer, the LO feedthrough and the supply's paths to the gain.
 
-At every corner the model's conversion gain lies within 0.17 dB of the transistors'.
+At every corner the model's conversion gain lies within 0.15 dB of the transistors'.
 Its third-order intercept is optimistic: the transistor two-tone (doc/twotone.rst, ``make
-twotone``) was run at tt and ss_cold at -25 and -20 dBm a tone, and the model reads 2.5
-dB higher at tt and 3.4 to 3.9 dB higher at ss_cold.
+twotone``) was run at tt, ss_cold and fs_cold at -25 and -20 dBm a tone on the built
+circuit, and the model, at -30 dBm a tone, reads 3.5 dB higher at tt, 2.5 dB higher at
+ss_cold and 3.2 dB higher at fs_cold.
 
 =======  =================  ===================  ===================
 corner   model, -30 dBm     transistors, -25     transistors, -20
 =======  =================  ===================  ===================
-tt       2.17 dBm           -0.36 dBm            -0.73 dBm
-ss_cold  -1.78 dBm          -5.66 dBm            -5.12 dBm
+tt       2.03 dBm           -1.51 dBm            -1.65 dBm
+ss_cold  -1.67 dBm          -4.13 dBm            -4.27 dBm
+fs_cold  -1.03 dBm          -4.25 dBm            -4.42 dBm
 =======  =================  ===================  ===================
 
-At tt most of the nonlinearity is on the output side: at -25 dBm a tone each IF node
-swings about 60 mV a tone, the IF core nodes alone give +1.2 dBm, and the buffer costs
-about 1.6 dB (a plain ngspice copy of the tt run at -25 dBm that also wrote the IF core
-nodes, 2026-12-25). At ss_cold the intercept hardly follows the gain (Design notes, IIP3 below
-the specification at ss_cold), so most of its third order comes before the IF nodes,
-where the model is linear in the RF charge on the gate. The miss at ss_cold is an open
-item of the design.
+The model's column is from the CI run named in section Performance. The transistors'
+intercept moves by at most 0.17 dB between the two levels, so both levels sit on the
+3:1 slope. The model takes the gate node as linear in the RF charge and its capacitance
+and the switches' conductance as functions of time only, not of the gate voltage, so
+whatever third order the gate node adds is missing from it; fitting those against the
+gate voltage is the next change to the model. At ss_cold and fs_cold the circuit misses
+the specification's -3 dBm by 1.1 to 1.3 dB, an open item of the design
+(iip3_transistor in signoff/pending).
 
-The model's supply term gives the sidebands within 3 dB of the transistors at ss_hot,
-ss_cold and ff_cold, but 11 dB too high a rejection at tt (section Supply rejection), so
-the ripple testbench's figures stand for the supply.
+The model's supply term gives the total sidebands within 0.6 dB of the transistors at
+ss_hot, ss_cold, ff_cold and fs_cold and 2.3 dB high at tt, but splits them into AM and
+PM differently (section Supply rejection), so the ripple testbench's figures stand for
+the supply.
 
 .. figure:: two_tone.png
 
    The model's fundamental (100 MHz) and third-order product (90 MHz) at IFP - IFN
    against the available power of each of two tones at 900 and 910 MHz at tt, with the
-   transistor runs of doc/twotone.rst as points. The model's parameters are those that
-   the model bench fitted at tt in the CI run named in section Performance. Drawn by
+   transistor runs at tt of doc/twotone.rst (``make twotone TWOTONE_CORNERS=tt`` on a
+   tree of commit 14cf148) as points. The model's parameters are those that the model
+   bench fitted at tt in the CI run named in section Performance. Drawn by
    ``python3 doc/plots/two_tone.py MODEL_RUN build/twotone/tt_m25 build/twotone/tt_m20``
    with that run's folder spec/model/tt as MODEL_RUN, which runs the model at each level.
 
@@ -341,15 +360,24 @@ and five parts differ.
 Gate switch
   In the published circuit each LO inverter drives its PMOS pull-up from the LO. Here
   that PMOS has only VB - abs(VTP) of overdrive, none at all at ss_cold, and cannot
-  charge the 0.9 pF gate node within a half period. The pull-up's gate is therefore a
-  node K of its own. A kick driver from the opposite LO phase pulls K to -0.5 to
-  -0.8 V through a 0.38 pF cmim at the start of each on half, so the pull-up charges
-  the gate with 0.9 to 1.2 V of V_SG. K returns to VSS through a 0.3 kOhm rppd within
-  100 to 150 ps, after which the PMOS holds the gate near VB while the RF couples onto
-  it. K touches only a poly gate, a cmim plate and an rppd body, so it may go below
-  VSS, and no core device sees more than 1.32 V. An earlier version kicked an NMOS pass
-  device above VDD and was dropped for its oxide stress. The kick's amplitude follows
-  VDD, which is one path of the supply sidebands.
+  charge the gate node within a half period. The pull-up's gate is therefore a node K
+  of its own. A kick driver from the opposite LO phase pulls K below VSS through a
+  0.21 pF cmim at the start of each on half, so the 32 um pull-up charges the gate with
+  VB plus most of VDD of V_SG. K then decays through a 0.5 kOhm rppd (about 180 ps) to
+  a rest level REST one replica V_SG below VB, made by a 16 um PMOS diode from VB into
+  an NMOS sink. Where VB is above abs(VTP) (the hot corners) the held pull-ups then
+  carry a fixed current density and do not shunt the RF, and at the cold corners REST
+  stays within a few mV of VSS. The kick currents return through a node with 2.6 pF to
+  VB and 9 kOhm to REST, so that the replica does not rectify the kick ripple into a
+  rest level that follows VDD. The RF couples onto each gate through a 0.36 pF cmim. K
+  touches only a poly gate, a cmim plate and an rppd body, so it may go below VSS, and
+  no core device sees more than 1.32 V at the sign-off corners. At ss, 1.32 V and
+  -40 C, which is no sign-off corner, a pull-up sees 1.361 V (section Crossings and
+  mismatch), an open item. Two earlier versions
+  were dropped: an NMOS pass device kicked above VDD, for its oxide stress, and a
+  pull-up whose K rested at VSS, whose gate stopped short of VB at the slow corners
+  (Design notes, "Trials for the slow and skew corners"). The kick's depth still
+  follows VDD, which is one path of the supply sidebands.
 
 VB generator
   The published circuit takes VB as a given bias. Because the gain follows VB, Ebemix
@@ -384,14 +412,13 @@ Drawn quad
   rppd loads are drawn as one cell from the PDK's PCells, so each gate node is
   extracted whole. Each transconductor and each LO inverter is split in two halves
   placed 1 2 4 3 3 4 2 1 with dummies at the row ends, which cancels a linear gradient
-  in the LO feedthrough, and the loads are interleaved. The quad is DRC clean, matches
-  its schematic in LVS and takes 9414 um2. Every mixer testbench simulates its
-  extraction.
+  in the LO feedthrough, and the loads are interleaved. The rest-level replica, its
+  sink, the filter and the two rest capacitors sit left of the array. The quad is DRC
+  clean, matches its schematic in LVS and takes 9324 um2. Every mixer testbench
+  simulates its extraction.
 
 .. figure:: quad_layout.png
 
    The drawn quad, rendered by ``make picture`` (KLayout with the PDK's layer
-   properties) from the GDS that ``make layout`` writes. The picture was drawn with the
-   layout of commit 322cdf6 and not redrawn, because the layout scripts of commits
-   6dd2e95 and bd2e8a3 write the same shapes (the XOR of all layers of the GDS files is
-   empty).
+   properties) from the GDS that ``make layout`` writes, at commit "Gate switch built as
+   the second cut ..." (674b626), whose layout script later commits do not change.

@@ -279,6 +279,113 @@ Trials for the slow and skew corners
   and the gate now rises in 350 ps at ss_cold. The rating needs the kick's depth to stop
   following VDD, not a smaller cmim.
 
+The gate switch as built
+  The quad is built from T1d with one more change, the IF pole capacitor from 6 to 8 um
+  square (a pole near 340 MHz, -0.36 dB at tt on the schematic), because T1d's LO
+  feedthrough at fs_cold was 10.97 mV. With it the schematic reads 9.13 mV there. The
+  replica, sink, filter and both REST capacitors are drawn left of the array and KRETURN
+  runs as a track beside the kick cmims (layout/quad.py). The quad is DRC and LVS clean
+  with 9324 um2 (`signoff run signoff/quad.toml`, SIGNOFF PASS).
+
+  On the extracted quad (clean-clone `.ci/run` of commit "Gate switch built as the
+  second cut ...", 2026-12-26) the sidebands read 45.0 dB at tt, 36.3 dB at ss_hot,
+  39.4 dB at ss_cold, 41.7 dB at ff_cold and 38.4 dB at fs_cold, against 44.2, 31.7,
+  30.2, 46.6 and 27.9 dB for the landed switch. Extraction costs about 3 dB at the cold
+  corners (41.5 dB at fs_cold and 44.5 dB at ss_cold on the schematic), three times the
+  1 dB that the budget left for it. The drawn gate node carries about 22 fF of wiring
+  and each K about 25 fF, of which 6.9 fF goes to the neighbouring K and 5.4 fF from K1
+  to LOB. That divides the kick, so the gate stops short of VB: 16 mV at ss_cold, 25 mV
+  at fs_cold and 48 mV at ss_hot (plateau_mv). A gate that never reaches VB - 10 mV
+  counts the whole half period, so gate_rise reads 622 to 634 ps at those three corners
+  and is met only at ff_cold (103 ps). ss_hot had not been run on any trial, and it is
+  now the worst corner, with a PM part of 39.0 dB and an edge shift of -6.5 ps for
+  20 mV. There VB is above abs(VTP), REST sits above VSS and the held pull-up closes the
+  last 48 mV in triode at the replica's current density.
+
+  A copy with a 12.5 um kick cmim (redrawn and extracted, signoff sim, 2026-12-25) read
+  40.3 dB at ss_cold and 39.5 dB at fs_cold, with a 10 mV shortfall at ss_cold. The
+  kick's depth still follows VDD and ff_cold's largest oxide voltage is already 1.310 V
+  against 1.32 V, so the quad keeps 11.9 um; the copy's oxide figure at ff_cold was not
+  run. Getting the schematic's kick depth back would take a cmim near 14 um, which the
+  rating does not allow while the kick drivers run from VDD. The build lost no met row
+  and met one more (gate_rise and gate_fall at ff_cold), but gate_coupling fell from
+  -2.21 to -2.93 dB at tt with the smaller coupling cmim (design review, Y5).
+
+  ====================================  ===================================
+  figure (extracted, CI run above)      as built
+  ====================================  ===================================
+  sidebands tt, dB (AM, PM)             45.0 (47.3, 50.8)
+  sidebands ss_hot                      36.3 (43.3, 39.0)
+  sidebands ss_cold                     39.4 (46.8, 44.3)
+  sidebands fs_cold                     38.4 (43.9, 43.8)
+  sidebands ff_cold                     41.7 (45.5, 46.7)
+  gain tt, ss_cold, fs_cold, dB         8.57, 10.52, 11.06
+  gate rise, fall at ss_cold, ps        634 (never within 10 mV), 222
+  gate rise, fall at fs_cold, ps        624 (never within 10 mV), 150
+  power at tt, mW                       9.06
+  largest oxide voltage ff_cold, V      1.310
+  NF estimate tt (stretch), dB          25.9
+  LO feedthrough ss_cold, fs_cold, mV   5.80, 6.63
+  RF to gate coupling tt, dB            -2.93
+  ====================================  ===================================
+
+  The worse sideband is read directly, while the AM and PM parts come from the sum and
+  difference of the two sidebands, so the parts add in phase only when the two
+  sidebands' phases line up. At fs_cold they do not (43.9 and 43.8 dB would give
+  37.8 dB in phase, against 38.4 dB read).
+
+  The crossings (`make crossings JOBS=4` on commit 14cf148, the same circuit,
+  doc/crossings.rst) give the conversion gain at every crossing, 7.04 dB at sf_hot,
+  8.47 dB at sf_cold and 7.20 dB at ff_hot_low, against 4.35, 6.78 and 5.84 dB with the
+  landed switch, so the rest level that follows VB did what it was built for at the
+  skew corners. They also show two misses that no CI corner sees. At ss, 1.32 V and
+  -40 C the largest oxide voltage is 1.361 V on a kicked pull-up, as the second reading
+  warned (design review, Z2): the kick's depth follows VDD, and VB is highest there.
+  The trial with a regulated LO path (T2, section "Trials for the slow and skew
+  corners"), which was not built, would have capped that depth. At ss_cold_bcs the
+  sidebands read 34.3 dB with the AM part (38.2 dB) setting them; that crossing was not
+  split by path, so its cause is not traced.
+
+Supply split of the built gate switch
+  `make split SPLIT_JOBS=2` on commit 14cf148 (the built circuit, 2026-12-26), on the
+  extracted quad. The all-toned case agrees with the ripple bench within 0.03 dB at
+  ss_cold and 0.003 dB at fs_cold, in total, AM and PM, so the split counts. The plan's
+  budget is in the last column.
+
+  ==========================  =====================  =====================  ===========
+  tone on                     ss_cold: total (AM,    fs_cold: total (AM,    budget, dB
+                              PM), dB                PM), dB
+  ==========================  =====================  =====================  ===========
+  every supply (the bench)    39.4 (46.8, 44.3)      38.4 (43.9, 43.8)      41
+  LO path                     42.1 (45.9, 45.9)      45.2 (59.0, 45.4)      50
+  LO buffer alone             37.5 (49.1, 38.2)      41.1 (54.4, 41.7)
+  kick drivers alone          34.4 (51.2, 35.5)      36.9 (58.4, 37.5)
+  vb_bias alone               43.4 (49.0, 47.6)      43.5 (49.3, 47.3)      54
+  vb_bias with the IF buffer  46.0 (48.2, 55.7)      46.3 (48.5, 56.7)
+  IF buffer alone             44.5 (68.7, 44.7)      44.7 (68.7, 44.8)      56
+  quad loads                  49.4 (49.5, 69.1)      48.9 (48.9, 71.9)      54
+  paths summed in phase       35.8                   37.1
+  ==========================  =====================  =====================  ===========
+
+  Against the landed switch (section "Supply split of the kicked pull-up") the LO path
+  gained 9 dB at ss_cold and 15 dB at fs_cold (the LO buffer alone 5 and 3 dB, the kick
+  drivers alone 7 and 9 dB), vb_bias alone 1.7 and 3.5 dB and vb_bias with the IF
+  buffer 6 and 5 dB, while the IF buffer alone and the quad's loads are within 0.7 dB of
+  where they were. The LO buffer and the kick
+  drivers still cancel in part: each alone is 4 to 8 dB worse than the two together,
+  with the PM part setting each, so their edge shifts have opposite signs. No path
+  meets its budget. The LO path misses by 8 dB at ss_cold and is the largest; vb_bias
+  misses by 10 dB, the quad's loads by 5 dB. The IF buffer toned alone and vb_bias
+  toned alone move the buffer's current sources against their PBIAS reference, which
+  the mixer's one supply never does, so as before we count the two as one path, at
+  46.0 dB against the 52 dB in phase of their two budgets. As the paths are not in
+  phase (their in-phase sum is 1.3 to 3.6 dB below the all-toned case), the budget's
+  in-phase sum is a bound, and the circuit misses 41 dB at both corners by 1.6 and
+  2.6 dB. The two largest paths point to the next steps: the regulated LO path of
+  trial T2, and vb_bias's own supply rejection, which reaches the gain through more
+  than VB's tone (VB's 1.13 mV at ss_cold times the gain's 4.0 dB/V slope would give
+  an AM sideband near 72 dB, against the 49.0 dB that toning vb_bias alone gives).
+
 LO buffer
 ---------
 
@@ -517,7 +624,10 @@ CI over its time aim
   fifth run of every bench and of the width fault's model bench, `.ci/run` took 54
   minutes (3240 s on a clean clone of the split commit named in the README, with
   schematic trial runs and an arithmetic review sharing the machine for about its first
-  half hour). The spec check took 2406 s and the two faults 717 s. Open, listed as
+  half hour). The spec check took 2406 s and the two faults 717 s. On the built gate
+  switch `.ci/run` took 2298 s (38 minutes, 222 minutes of user time) on a clean clone of
+  commit 674b626; the clean-clone run of commit 14cf148 shared the machine with `make
+  crossings`, `make split` and `make twotone` and gives no time figure. Open, listed as
   ci_time.
 
 Open rows
@@ -530,35 +640,40 @@ above hold the attempts behind each one.
 =====================  ===========================================  ==========================
 row                    best figure (extracted quad, CI corners)     attempts above
 =====================  ===========================================  ==========================
-supply_sidebands       27.9 dB at fs_cold, 30.2 dB at ss_cold       Supply sidebands from the
-                                                                    pulse timing, Pass device
+supply_sidebands       36.3 dB at ss_hot, 38.4 dB at fs_cold,       Supply sidebands from the
+                       39.4 dB at ss_cold                           pulse timing, Pass device
                                                                     above the oxide rating,
                                                                     Supply sidebands with the
                                                                     kicked pull-up, Split
                                                                     gate bias, Supply split
                                                                     of the kicked pull-up,
                                                                     Trials for the slow and
-                                                                    skew corners
-vb_startup_overshoot   21.7 % at ff_cold, 26.1 % at fs_cold         Start-up overshoot,
-                                                                    Overshoot and the fs_cold
+                                                                    skew corners, The gate
+                                                                    switch as built
+vb_startup_overshoot   26.9 % at fs_cold, 25.6 % at ss_cold,        Start-up overshoot,
+                       21.5 % at ff_cold                            Overshoot and the fs_cold
                                                                     window
-gate_rise              624 ps at fs_cold, 635 ps at ss_cold         Kicked PMOS pull-up too
-                                                                    weak, Pass device above
-                                                                    the oxide rating, Gate
+gate_rise              never within 10 mV of VB at ss_hot,          Kicked PMOS pull-up too
+                       ss_cold and fs_cold (622 to 634 ps);         weak, Pass device above
+                       238 ps at tt                                 the oxide rating, Gate
                                                                     coupling after the
                                                                     change, Trials for the
-                                                                    slow and skew corners
-gate_fall              224 ps at tt, 378 ps at ss_hot               Slow gate fall
-gate_coupling          -2.21 dB at tt, -2.53 dB at ff_cold          Gate coupling after the
-                                                                    change
-lo_delay_slow          62.0 ps at ss_cold                           Input stage in weak
+                                                                    slow and skew corners,
+                                                                    The gate switch as built
+gate_fall              222 ps at ss_cold, 216 ps at ss_hot          Slow gate fall
+gate_coupling          -2.93 dB at tt, -3.33 dB at ff_cold          Gate coupling after the
+                                                                    change, The gate switch
+                                                                    as built
+lo_delay_slow          61.1 ps at ss_cold                           Input stage in weak
                                                                     inversion, Split gate bias
-lo_delay_supply        2.62 ps for 20 mV at ss_cold                 Split gate bias
-iip3_transistor        -5.66 dBm at ss_cold, transistor two-tone    IIP3 below the
-                       at -25 dBm a tone (outside CI)               specification at ss_cold
+lo_delay_supply        2.59 ps for 20 mV at ss_cold                 Split gate bias
+iip3_transistor        -4.13 dBm at ss_cold, -4.25 dBm at fs_cold,  IIP3 below the
+                       transistor two-tone at -25 dBm a tone        specification at ss_cold,
+                       (outside CI)                                 Trials for the slow and
+                                                                    skew corners
 follower_gate_window   0.140 V stopped, 0.136 V running at fs_cold  Follower gate window,
                                                                     Overshoot and the fs_cold
                                                                     window
-lo_delay_supply        2.09 ps for 20 mV at fs_cold                 Split gate bias
+lo_delay_supply        2.06 ps for 20 mV at fs_cold                 Split gate bias
 _corners
 =====================  ===========================================  ==========================

@@ -705,7 +705,9 @@ names the run that the build must make.
        is under abs(VTP), or transconductors in stronger inversion at cold, each as a
        trial of its own.
      - transistor two-tone at ss_cold and fs_cold, extracted
-     - open. A later schematic run of T1c reads -3.88 dBm at ss_cold.
+     - A later schematic run of T1c read -3.88 dBm at ss_cold. On the built quad
+       (`make twotone`, doc/twotone.rst) -4.13 dBm at ss_cold and -4.25 dBm at fs_cold
+       at -25 dBm a tone. Open, iip3_transistor stays pending.
    * - Y2
      - serious
      - LO feedthrough at ss_cold is 9.97 mV on 16 seeds against 10 mV on the
@@ -715,7 +717,10 @@ names the run that the build must make.
        0.2 dB of gain), or back some matched area in the halved kick cmims and
        pull-ups.
      - loft on 16 seeds at every CI corner, extracted
-     - Confirmed on the schematic: T1c reads 10.72 mV at fs_cold on seed 10. Open.
+     - Confirmed on the schematic: T1c reads 10.72 mV at fs_cold on seed 10. Built
+       with the IF pole capacitor at 8 um in place of 6 um, the extracted quad reads
+       5.80 mV at ss_cold and 6.63 mV at fs_cold (clean-clone CI run of commit "Gate
+       switch built as the second cut ..."). Closed.
    * - Y3
      - serious
      - The kick follows VDD and the cmim corner. At ss, 1.32 V and -40 C, inside the
@@ -727,7 +732,10 @@ names the run that the build must make.
        square).
      - device ratings at ss, 1.32 V, -40 C and at ff, wcs, 1.32 V, with the supply tone
      - Confirmed: the switching bench at ss_cold with VDD at 1.32 V reads 1.385 V for
-       T1c (schematic) against 1.312 V for the landed quad (extracted). Open.
+       T1c (schematic) against 1.312 V for the landed quad (extracted). On the built
+       quad, extracted, `make crossings` on commit 14cf148 reads 1.361 V at
+       ss_cold_high (ss, 1.32 V, -40 C) and 1.312 V at ff_cold_wcs (doc/crossings.rst).
+       Open, listed under crossings, and a locked corner there is asked for.
    * - Y4
      - moderate
      - At sf_hot REST sits near 0.15 V, so the 4 um sink saturates at 26 to 37 uA, not
@@ -738,7 +746,10 @@ names the run that the build must make.
        by an IREF mirror of about 9 uA.
      - gate-node AC frozen on at sf_hot, ss_hot and tt printing x and REST; conv at
        sf_hot, sf_cold and ff_hot_low, extracted
-     - open
+     - conv on the built quad, extracted (`make crossings` on commit 14cf148): 7.04 dB
+       at sf_hot, 8.47 dB at sf_cold and 7.20 dB at ff_hot_low, against 4.35, 6.78 and
+       5.84 dB with the landed switch. The frozen gate-node run printing x and REST was
+       not made. Closed for the gain.
    * - Y5
      - moderate
      - RF to gate coupling is -2.64 dB at tt (ratio 0.74). Reaching 0.8 needs an
@@ -747,7 +758,8 @@ names the run that the build must make.
      - The coupling and edge budgets cannot both hold with this switch. Split the gain
        budget again with the coupling term at -2.6 dB and the hold by corner.
      - gainterms at tt and sf_hot
-     - open (gate_coupling stays pending)
+     - Confirmed and worse after extraction: -2.93 dB at tt and -3.33 dB at ff_cold on
+       the built quad (same CI run). Open, gate_coupling stays pending.
    * - Y6
      - moderate
      - T1c rises in 309 ps and falls in 217 ps at ss_cold against 200 and 100 ps. Its
@@ -755,7 +767,9 @@ names the run that the build must make.
      - A pull-down near 17 um for 100 ps (about 10 fF more on each gate, 80 fF on the
        LO buffer), or a budget moved with its cost stated.
      - switching at ss_cold, fs_cold and sf_hot, extracted
-     - open (gate_rise and gate_fall stay pending)
+     - Built quad, same CI run: rise 634 and 624 ps at ss_cold and fs_cold (the gate
+       stops 16 and 25 mV short of VB, so the whole half period counts), fall 222 and
+       150 ps; both met at ff_cold only. Open, both rows stay pending.
    * - Y7
      - moderate
      - vb_bias with the IF buffer reads 39.9 and 40.9 dB in the landed split, and
@@ -764,7 +778,14 @@ names the run that the build must make.
      - The split on T1c with KRETURN as a path of its own, and vb_bias's 10 MHz
        rejection improved.
      - `make split` on the built circuit
-     - open
+     - Run on commit 14cf148, extracted, validated against the bench within 0.03 dB
+       (design notes, "Supply split of the built gate switch"). vb_bias with the IF
+       buffer reads 46.0 and 46.3 dB at ss_cold and fs_cold, 6 and 5 dB better than
+       the landed split; vb_bias alone 43.4 and 43.5 dB. KRETURN has no supply of its
+       own (it returns the kick drivers' currents to VB), so its tone falls in the kick
+       drivers' and vb_bias's cases and was not split apart. The LO path is the
+       largest (42.1 and 45.2 dB), and no path meets its budget. Open,
+       supply_sidebands stays pending.
    * - Y8
      - moderate
      - At tt T1c's PM part fell from 63.6 to 47.3 dB and its total of 42.3 dB is the
@@ -772,7 +793,9 @@ names the run that the build must make.
        ff_cold and sf_hot were not run.
      - Budget the ripple at every corner.
      - ripple at the five CI corners and sf_hot, extracted
-     - open
+     - Built quad, same CI run: 45.0 dB at tt, so tt is not the weak corner after
+       extraction, but ss_hot reads 36.3 dB (PM 39.0 dB), the worst CI corner. Open,
+       supply_sidebands stays pending.
    * - Y9
      - moderate
      - Figures a build needs are missing from the table: gain at ss_cold, fs_cold,
@@ -781,4 +804,131 @@ names the run that the build must make.
        start-up with the new load, and loft at the other corners.
      - Fill them in before layout.
      - conv, vbloop, startup, switching and loft at every CI corner and the crossings
-     - open
+     - Filled in on the built quad: conv, vbloop, startup, switching and loft at the
+       five CI corners (clean-clone CI runs of commits 674b626 and 14cf148, equal
+       figures), conv and ripple at eight crossings (`make crossings`), the ss_cold and
+       fs_cold intercepts (`make twotone`). V_DS - V_dsat, the hold's x, REST and
+       KRETURN are printed by no bench and were not filled in. Partly closed.
+
+Reading of the built gate switch
+--------------------------------
+
+A second fresh reader saw the specification, the plan, the built netlists of every
+block, the project's rows and a table of the figures then measured on the built quad,
+and worked the cases below by arithmetic, with cmim, rppd and MOS figures from the
+PDK's model files. It ran no simulator. It found no failing case for the power at tt
+(about 9.0 mW by hand), the VB loop with REST and KRETURN on it, VB's source against
+the switching load and the sink, the conversion gain at the CI corners, KRETURN's
+ripple or the LO feedthrough. It estimates that REST settles in 1.4 to 3 ns and KRETURN
+in 94 to 140 ns to 1 %, which matters only after a VB or trim step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - Z1
+     - serious
+     - The extracted sidebands miss 40 dB at ss_cold and fs_cold (39.4 and 38.4 dB).
+       Extraction takes the kick's division from about 0.70 to 0.64, so the PM part at
+       ss_cold needs the LO timing shift to fall from about 2.4 to 2.2 ps for 20 mV.
+       The 12.5 um kick recovers about a third of the lost depth.
+     - The kick drivers on a regulated rail near 1.0 V, about 0.7 mA and 1 mW.
+     - ripple at every CI corner, extracted, and the split
+     - Confirmed in the clean-clone CI run of commit "Gate switch built as the second
+       cut ...": 39.4 and 38.4 dB, and 36.3 dB at ss_hot. Open, supply_sidebands
+       stays pending.
+   * - Z2
+     - serious
+     - At ss, 1.32 V and -40 C the schematic's largest oxide voltage is 1.381 V, and no
+       CI corner or crossing covered that corner. Extraction lowers it to about 1.29 V
+       by hand, and a kick deep enough for Z1 would take it back to 1.38 V.
+     - The same regulated kick rail, which caps the stress near VB + 0.71 V.
+     - switching at a crossing of ss, 1.32 V and -40 C and at ff_cold_wcs
+     - Confirmed and worse than the hand estimate: `make crossings` on commit 14cf148
+       reads 1.361 V at ss_cold_high on a kicked pull-up (K4 against VB) and 1.312 V at
+       ff_cold_wcs, with the n+ rows met (-0.075 and -0.036 V; doc/crossings.rst). Open,
+       listed under crossings; a locked corner at ss, 1.32 V and -40 C is asked for.
+   * - Z3
+     - serious
+     - Where VB is below abs(VTP) the sink holds REST within about 1 mV of VSS and the
+       hold is the V_SG = VB hold again, which gives 1 to 6 uA for the last 20 mV. A
+       plateau 16 to 25 mV below VB can never reach VB - 10 mV, so the 634 and 624 ps
+       are not edges.
+     - A REST below VSS at the cold corners, which an NMOS sink cannot give (its n+
+       drain is held to -0.3 V); an rppd to a small negative rail pumped from a kick
+       node would. None within this change.
+     - switching at ss_cold and fs_cold, extracted
+     - The bench already counts a gate that never reaches VB - 10 mV as the whole half
+       period (benches/measure.py, gate_edges), which the row reads as a miss. Open,
+       gate_rise stays pending with that reading in its reason.
+   * - Z4
+     - serious
+     - gate_coupling is -2.49 dB at tt on the schematic and about -2.9 dB extracted.
+       A ratio of 0.8 needs a coupling cmim near 20.5 um square, which grows the gate
+       node by about 45 % and worsens Z3, Z9 and the switching load.
+     - None with this switch. The row stays unmet.
+     - gainterms at every CI corner, extracted
+     - Confirmed: -2.93 dB at tt, -3.33 dB at ff_cold (same CI run). Open.
+   * - Z5
+     - moderate
+     - The transistor IIP3 was -3.88 dBm at ss_cold on an earlier cut, so a model that
+       may read at most 0.5 dB above the transistors cannot show -3 dBm honestly.
+     - A narrower transconductor near 28 um, for about 1.3 dB less gain and 25 mV more
+       VB (which adds to Z2).
+     - transistor two-tone at ss_cold and fs_cold on the built quad
+     - Confirmed: `make twotone` on the built quad reads -4.13 dBm at ss_cold and
+       -4.25 dBm at fs_cold at -25 dBm a tone (doc/twotone.rst), and the model 2.5 and
+       3.2 dB above. The narrower transconductor was not tried. Open, iip3_transistor
+       stays pending.
+   * - Z6
+     - moderate
+     - The lo_delay_supply row's 2 ps for 20 mV alone allows a sideband of 46.0 dB, and
+       the measured PM parts equal 2.4 to 2.6 ps of timing shift.
+     - The LO output stage on a regulated rail, or a tighter project row.
+     - lo_buffer_block at ss_cold and fs_cold, then the split
+     - Open. lo_delay_supply reads 2.59 ps at ss_cold and 2.06 ps at fs_cold (same CI
+       run) and stays pending.
+   * - Z7
+     - moderate
+     - The plan budgets the VB path at 26 dB/V of gain slope, while a transconductor
+       at gm/Id 12 to 18 gives 55 to 110 dB/V, so VB's 0.93 mV tone alone could give
+       45 to 51 dB.
+     - A VB tone near 0.35 mV (a cascode or a longer VB source device).
+     - conv at TRIM 100 and 101 at fs_cold, and the split
+     - The conv bench's own slope reads 21.8 dB/V at fs_cold and ss_hot and 1.3 to
+       4.0 dB/V at the other corners (same CI run), with the gate's plateau below VB
+       taking up part of each VB step. With 0.93 mV that is an AM sideband near 59 dB,
+       so the case does not arise on the built quad. Closed.
+   * - Z8
+     - moderate
+     - At sf_hot the 4 um sink saturates at about 9 uA/um, not the 4.5 uA/um of its
+       comment, and x comes out 2.3 to 3.8 against 2.5 depending on the sink current.
+     - A 2 um sink or L = 0.5 um.
+     - conv at sf_hot, extracted
+     - conv at sf_hot on the built quad, extracted: 7.04 dB (`make crossings` on commit
+       14cf148), so the hold costs no gain row there. The sink's current was not
+       printed. Closed for the gain.
+   * - Z9
+     - moderate
+     - gate_fall reads 222 ps at ss_cold against 100 ps, about 150 ohm on 0.52 pF plus
+       the LO edge.
+     - A pull-down near 18 um, which adds about 12 fF to each gate and 25 fF of load
+       to each LO phase, against gate_coupling and lo_delay_slow.
+     - switching at every CI corner, extracted
+     - Confirmed (same CI run: 222 ps at ss_cold, 216 ps at ss_hot, met at ff_cold).
+       The trade is the one in the design notes ("Slow gate fall"). Open.
+   * - Z10
+     - minor
+     - At fs_cold the AM and PM parts (43.94 and 43.78 dB) add in phase to 37.8 dB, not
+       the 38.42 dB read, and two figures of the table were from earlier cuts.
+     - Report each figure from one run.
+     - ripple at fs_cold
+     - The parts are the sum and difference of the two sidebands, so they add in phase
+       only when the sidebands' phases line up, which they do not at fs_cold. Every
+       figure of the built quad now names one CI run. Closed.

@@ -47,113 +47,111 @@ Top ports, in this order: `ebemix VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM2 TRI
 
 Every locked row runs on the extracted quad, with the other blocks as schematics, so each
 corner column below is an extracted figure. The figures come from `.ci/run` on a clean
-clone of commit "Supply split bench and make target with its agreement check; fs_cold
-rows in the open items; ..." (2026-12-25), which writes them to
-build/signoff/ebemix/spec/values.csv and to each bench's run folder there. The circuit has
-not changed since the model commit ("Real-number model of the mixer with its command
-bench ..."), and at the four older corners every figure below reads as it did in that
-commit's run. fs_cold (fs, 1.08 V, -40 C, typical passives) joined the CI corners with
-the lock before it. The first cut's column is its own sign-off run of
+clone of commit 14cf148 ("Split deck: the 8 um IF pole capacitor of the built core",
+2026-12-26) with an empty HOME, which writes them to build/signoff/ebemix/spec/values.csv
+and to each bench's run folder there. The circuit is that of commit "Gate switch built
+as the second cut: 0.36 pF coupling, ..." (674b626), whose own clean-clone run gave the
+same figures; the commits after it change only the documents, the pending list, the
+split deck and the crossings' configuration. The first cut's column is its own sign-off run of
 2026-12-24 (schematic, NMOS pass kicked above VDD), at its worst corner. LO feedthrough
 is the worst of 16 fixed mismatch seeds at each corner.
 
 | row (specification) | limit | tt, extracted | ss_hot, extracted | ss_cold, extracted | ff_cold, extracted | fs_cold, extracted | first cut, worst | status |
 |---|---|---|---|---|---|---|---|---|
-| conversion gain, dB | at least 5 | 8.57 | 9.45 | 12.05 | 8.47 | 12.01 | 6.11 | met |
-| supply power, mW | at most 12 | 9.65 | – | – | – | – | 5.85 | met (tt only) |
-| LO feedthrough, mV, worst of 16 seeds | at most 10 | 4.06 | 5.75 | 8.73 | 4.01 | 9.95 | 6.11 | met |
-| supply sideband rejection, dB | at least 40 | 44.2 | 31.7 | 30.2 | 46.6 | 27.9 | 25.2 | **not met**, pending |
-| its AM part, dB | | 45.1 | 35.4 | 35.9 | 64.4 | 29.5 | 27.2 | printed |
-| its PM part, dB | | 63.6 | 34.3 | 31.6 | 47.8 | 33.3 | 29.8 | printed |
-| VB's 10 MHz tone, mV | | 1.09 | 1.65 | 2.52 | 0.56 | 1.43 | – | printed |
-| gain slope against VB, dB/V | | -23.0 | 9.0 | 26.3 | -23.4 | 77.1 | – | printed |
-| VB loop phase margin, deg, worst LO state | at least 50 | 58.5 | 59.6 | 69.4 | 59.4 | 71.7 | 86.0 | met |
-| VB start-up settle, ns | at most 1000 | 640 | 790 | 900 | 540 | 720 | 460 | met |
-| VB start-up overshoot, % | at most 10 | 14.8 | 7.8 | 19.3 | 21.7 | 26.1 | 23.8 | **not met**, pending |
-| IF start-up settle, ns | at most 1000 | 550 | 520 | 800 | 470 | 590 | 350 | met |
-| DSB noise figure, dB (stretch) | at most 13 | 25.7 | 25.0 | 22.3 | 26.3 | 18.3 | 12.9 | not met, stretch |
-| input IIP3, dBm, model | at least -3 | 2.17 | 1.19 | -1.78 | 3.23 | -0.30 | – | met on the model |
-| IIP3, dBm, model (stretch) | at least 3 | 2.17 | 1.19 | -1.78 | 3.23 | -0.30 | – | not met, stretch |
-| model's gain against the transistors, dB | at most 0.5 | 0.03 | 0.07 | 0.05 | 0.17 | 0.08 | – | met |
-| IIP3, dBm, transistor two-tone at -25 dBm a tone (outside CI) | | -0.36 | – | -5.66 | – | – | – | below -3 at ss_cold, open |
+| conversion gain, dB | at least 5 | 8.57 | 8.88 | 10.52 | 9.10 | 11.06 | 6.11 | met |
+| supply power, mW | at most 12 | 9.06 | – | – | – | – | 5.85 | met (tt only) |
+| LO feedthrough, mV, worst of 16 seeds | at most 10 | 3.69 | 5.36 | 5.80 | 3.90 | 6.63 | 6.11 | met |
+| supply sideband rejection, dB | at least 40 | 45.0 | 36.3 | 39.4 | 41.7 | 38.4 | 25.2 | **not met**, pending |
+| its AM part, dB | | 47.3 | 43.3 | 46.8 | 45.5 | 43.9 | 27.2 | printed |
+| its PM part, dB | | 50.8 | 39.0 | 44.3 | 46.7 | 43.8 | 29.8 | printed |
+| VB's 10 MHz tone, mV | | 0.89 | 0.49 | 1.13 | 0.55 | 0.93 | – | printed |
+| gain slope against VB, dB/V | | 1.6 | 21.6 | 4.0 | 1.3 | 21.8 | – | printed |
+| VB loop phase margin, deg, worst LO state | at least 50 | 66.0 | 68.2 | 79.3 | 65.0 | 74.4 | 86.0 | met |
+| VB start-up settle, ns | at most 1000 | 620 | 730 | 850 | 530 | 700 | 460 | met |
+| VB start-up overshoot, % | at most 10 | 14.0 | 6.9 | 25.6 | 21.5 | 26.9 | 23.8 | **not met**, pending |
+| IF start-up settle, ns | at most 1000 | 490 | 590 | 750 | 430 | 580 | 350 | met |
+| DSB noise figure, dB (stretch) | at most 13 | 25.9 | 25.1 | 23.3 | 26.7 | 20.4 | 12.9 | not met, stretch |
+| input IIP3, dBm, model | at least -3 | 2.03 | 1.05 | -1.67 | 2.41 | -1.03 | – | met on the model |
+| IIP3, dBm, model (stretch) | at least 3 | 2.03 | 1.05 | -1.67 | 2.41 | -1.03 | – | not met, stretch |
+| model's gain against the transistors, dB | at most 0.5 | 0.13 | 0.03 | 0.03 | 0.15 | 0.04 | – | met |
+| IIP3, dBm, transistor two-tone at -25 dBm a tone (outside CI) | | -1.51 | – | -4.13 | – | -4.25 | – | below -3 at ss_cold and fs_cold, open |
 
 The noise figure is an estimate from .noise with the quad frozen, and with the LO
-frozen the kicked pull-up sits in its weak state with V_SG = VB, a channel that the
-first cut's pass device did not have on the gate node; it is a stretch row and gates
-nothing.
+frozen the kicked pull-up sits in its held state, a channel that the first cut's pass
+device did not have on the gate node; it is a stretch row and gates nothing. The
+transistor two-tone is `make twotone` on the same commit's circuit (doc/twotone.rst).
 
 Design rows of the project's own configuration, same run:
 
 | row | limit | tt, extracted | ss_hot, extracted | ss_cold, extracted | ff_cold, extracted | fs_cold, extracted | status |
 |---|---|---|---|---|---|---|---|
-| largest oxide voltage of a core device, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | 1.070 | met |
-| lowest n+ diffusion, V | at least -0.3 | -0.042 | -0.045 | -0.047 | -0.029 | -0.058 | met |
-| highest p+ over its n-well, V | at most 0.3 | 0.044 | 0.000 | 0.030 | 0.038 | 0.000 | met |
+| largest oxide voltage of a core device, V | at most 1.32 | 1.188 | 1.071 | 1.152 | 1.310 | 1.101 | met |
+| lowest n+ diffusion, V | at least -0.3 | -0.056 | -0.057 | -0.063 | -0.035 | -0.073 | met |
+| highest p+ over its n-well, V | at most 0.3 | 0.009 | 0.000 | 0.000 | 0.022 | 0.008 | met |
 | follower gate window, LO stopped / running, V | at least 0.15 | 0.236 / 0.233 | 0.294 / 0.292 | 0.193 / 0.189 | 0.184 / 0.180 | 0.140 / 0.136 | **not met** at fs_cold |
-| VB inner loop phase margin, deg | at least 50 | 90.0 | 88.8 | 71.8 | 93.5 | 101.2 | met |
+| VB inner loop phase margin, deg | at least 50 | 101.7 | 102.2 | 100.5 | 101.0 | 100.4 | met |
 | amplifier tail V_SD, V | at least 0.15 | 0.231 | 0.261 | 0.179 | 0.204 | 0.169 | met |
-| gate rise to VB - 10 mV, ps | at most 200 | 263 | 622 | 635 | 124 | 624 | **not met** |
-| gate fall to 50 mV, ps | at most 100 | 224 | 378 | 374 | 144 | 235 | **not met** |
-| RF to gate coupling, dB | at least -1.94 | -2.21 | -1.98 | -1.83 | -2.53 | -1.89 | **not met** |
-| LO chain delay, ps | at most 60 (ss_cold) | 30.8 | 58.5 | 62.0 | 5.9 | 42.6 | **not met** at ss_cold |
-| LO delay for +20 mV, ps | at most 2 | 1.33 | 2.00 | 2.62 | 1.07 | 2.09 | **not met** at ss_cold and fs_cold |
+| gate rise to VB - 10 mV, ps | at most 200 | 238 | 622 | 634 | 103 | 624 | **not met** |
+| gate fall to 50 mV, ps | at most 100 | 135 | 216 | 222 | 93 | 150 | **not met** |
+| RF to gate coupling, dB | at least -1.94 | -2.93 | -2.65 | -2.67 | -3.33 | -2.89 | **not met** |
+| LO chain delay, ps | at most 60 (ss_cold) | 30.2 | 57.7 | 61.1 | 5.6 | 41.9 | **not met** at ss_cold |
+| LO delay for +20 mV, ps | at most 2 | 1.31 | 1.97 | 2.59 | 1.05 | 2.06 | **not met** at ss_cold and fs_cold |
 | LO output stress, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | 1.070 | met |
 | LO buffer power, mW | at most 3 (tt) | 2.96 | – | – | – | – | met |
 
-The switching bench also prints, for 20 mV more VDD, the mean gate-edge shift (-4.6 ps at
-tt, -8.6 ps at ss_hot, -8.0 ps at ss_cold, -2.9 ps at ff_cold, -6.1 ps at fs_cold), the
-release shift (-3.4, -4.3, -5.1, -2.7, -4.2 ps) and the plateau shift (0.8, 11.6, 13.6,
-0.0, 13.6 mV). The slow corners lose the sidebands through the PM part, as these shifts
-show, and fs_cold through its AM part too. VB's own path is small at most corners: at
-tt its 1.09 mV tone times the gain's slope against VB (23 dB/V) is 0.025 dB of gain
-swing, an AM sideband near -57 dB against the measured AM part of 45.1 dB, and at ss_cold
-2.52 mV times 26.3 dB/V gives about -48 dB against 35.9 dB. At fs_cold, where the gate
-stops 55 mV short of VB, the slope is 77 dB/V and VB's 1.43 mV tone alone gives about
--44 dB. The slope changes sign
-between the corners, as does the gate's plateau against VB (above it at tt and ff_cold,
-below it at the slow corners); we have not traced the mechanism. The model's supply term,
-built from block runs, gives 31.1 dB at ss_hot, 27.1 dB at ss_cold and 47.5 dB at
-ff_cold, within 3 dB of these figures, but 55.3 dB at tt, where its AM part is 11 dB
-short.
+At ss_hot, ss_cold and fs_cold the gate stops 48, 16 and 25 mV short of VB, so it never
+reaches VB - 10 mV and the bench counts the whole half period as its rise. The
+switching bench also prints, for 20 mV more VDD, the mean gate-edge shift (-4.0 ps at
+tt, -6.5 ps at ss_hot, -7.5 ps at ss_cold, -2.5 ps at ff_cold, -5.6 ps at fs_cold), the
+release shift (-3.1, -3.9, -4.9, -2.3, -4.1 ps) and the plateau shift (0.9, 7.9, 4.2,
+0.1, 4.8 mV). The PM part sets the sidebands at ss_hot, and the two parts are even at
+fs_cold. VB's own path is small at every corner: at fs_cold its 0.93 mV tone times the
+gain's slope against VB (21.8 dB/V) is 0.020 dB of gain swing, an AM sideband near
+-59 dB against the measured AM part of 43.9 dB. The model's supply term, built from
+block runs, gives 47.3, 36.1, 39.5, 42.0 and 38.9 dB at tt, ss_hot, ss_cold, ff_cold
+and fs_cold, within 0.6 dB of these figures except at tt (2.3 dB high).
 
-`make split` runs the ripple bench with one supply a block and the tone on one path at a
-time, at ss_cold and fs_cold. Its record, and three trials of a rebuilt gate switch and
-LO path against the ripple budget, are in the design notes ("Supply split of the kicked
-pull-up" and "Trials for the slow and skew corners"). A halved switch side whose pull-up
-gates rest on a replica level reached 44.0 dB at ss_cold and 43.2 dB at fs_cold on the
-schematic quad; it is not built yet, so every figure above is the landed circuit's.
+Before the gate switch was rebuilt the sidebands read 27.9 to 31.7 dB at the slow
+corners. The rebuild, its trials and its supply split are in the design notes
+("Supply split of the kicked pull-up", "Trials for the slow and skew corners" and "The
+gate switch as built"), and the design review holds two readings of it, one before the
+build and one of the built netlists.
 
 The quad alone (`signoff run signoff/quad.toml`) is DRC clean and matches its schematic
-in LVS, with 9414 um2 of area; its own row, the spread of the four gates' RF coupling,
-is at most 0.03 dB against 0.1 dB. The crossings are in doc/crossings.rst. Figures that
-miss a limit or a design budget are listed with their reasons in signoff/pending. The
-datasheet, doc/datasheet.rst, gathers these figures with the model's, the transistor
-two-tone and the plots.
+in LVS, with 9324 um2 of area; its own row, the spread of the four gates' RF coupling,
+is within 0.1 dB. The crossings are in doc/crossings.rst. Figures that miss a limit or a
+design budget are listed with their reasons in signoff/pending. The datasheet,
+doc/datasheet.rst, gathers these figures with the model's, the transistor two-tone and
+the plots.
 
 ## The gate node
 
-A plain inverter with its pull-up on VB cannot charge the 0.9 pF gate node in time,
-because its PMOS has only VB - abs(VTP) of overdrive, and at ss_cold none at all. Each LO
-inverter in the quad is still the published one, an NMOS pull-down and a PMOS pull-up
+A plain inverter with its pull-up on VB cannot charge the gate node in time, because its
+PMOS has only VB - abs(VTP) of overdrive, and at ss_cold none at all. Each LO inverter
+in the quad is still the published one, an 8 um NMOS pull-down and a 32 um PMOS pull-up
 from VB with its n-well on VB, but the pull-up's gate is a node K of its own instead of
 the LO. A kick driver, an inverter from the opposite LO phase, falls at the start of each
-on half and kicks K to between -0.5 and -0.8 V through a 0.38 pF cmim, so the pull-up
-charges the gate with 0.9 to 1.2 V of V_SG. K decays back to VSS through a 0.3 kOhm rppd
-within 100 to 150 ps, and from then on the pull-up is the weak inverter PMOS (V_SG = VB)
-that holds the gate near VB while the RF couples onto it through its 0.72 pF capacitor.
-K may go below VSS because it touches only a poly gate, a cmim plate and an rppd body.
-The largest gate voltage of any core device stays within the 1.32 V that the supply can
-reach (rows device_oxide_rating, nplus_junction_rating and pplus_junction_rating).
+on half and kicks K below VSS through a 0.21 pF cmim, so the pull-up charges the gate
+with VB plus most of VDD of V_SG. K then decays through a 0.5 kOhm rppd (about 180 ps)
+to a rest level REST, and from then on the pull-up holds the gate near VB while the RF
+couples onto it through its 0.36 pF cmim. K may go below VSS because it touches only a
+poly gate, a cmim plate and an rppd body.
+
+REST sits one replica V_SG below VB. A 16 um PMOS diode from VB feeds an NMOS sink whose
+gate is VB, so where VB is above abs(VTP) (sf_hot, ss_hot) the held pull-ups carry a
+fixed current density and their hold does not shunt the RF, and where VB is near or
+below abs(VTP) (the cold corners) REST stays within a few mV of VSS. The kick currents
+return through a node KRETURN with 2.6 pF to VB, joined to REST through 9 kOhm, so that
+the replica does not see the kick ripple and rectify it into a rest level that follows
+VDD. The largest gate voltage of any core device stays within the 1.32 V that the
+supply can reach (rows device_oxide_rating, nplus_junction_rating and
+pplus_junction_rating), with 10 mV of margin at ff_cold.
 
 This is a change from the published circuit (Design and Simulation of CMOS Active
-Mixers, chapter 5), whose LO inverters drive their pull-ups from the LO. Two more
-changes follow from it. The kick's amplitude follows VDD, so the instant at which the
-pull-up turns weak and the level it leaves on the gate move with the supply. At ss_cold
-that is the AM part of the sidebands, while their larger PM part follows the LO buffer's
-supply through the swing of LOA and LOB (Design notes, section "Supply sidebands with the
-kicked pull-up"). And the replica in vb_bias sees VB on its gate, while the core's gates
-settle from 8 mV above it at ff_cold to 57 mV below it at ss_hot (switching bench,
-plateau_mv).
+Mixers, chapter 5), whose LO inverters drive their pull-ups from the LO. The kick's depth
+still follows VDD, and the drawn quad's wiring on K (about 25 fF a node) divides it, so
+at the slow corners the gate stops short of VB and the edge and the held level move with
+the supply. That is the PM and AM part of the sidebands that remain.
 
 ## The model
 
@@ -196,10 +194,10 @@ Beside its two rows the bench prints the model's sidebands for the ripple bench'
 and held_sample_db, the gain that the RF sample held at each pull-up release adds: the
 model run again with the switches' conductance set to zero, so that each gate carries
 its coupled RF throughout, loses that much gain. The model's gain agrees with the
-transistors at every corner, but its IIP3 reads 2.5 to 3.9 dB above the transistor
-two-tone, and its sideband rejection, though split into AM and PM as the transistors'
-is, reads 11 dB high at tt and 3 dB low at ss_cold; both are open (Design notes,
-Model).
+transistors at every corner, but its IIP3 reads 2.5 to 3.5 dB above the transistor
+two-tone (tt, ss_cold and fs_cold), and its sideband rejection, though it lies within
+0.6 dB of the ripple bench's at four corners (2.3 dB high at tt), splits into AM and PM
+parts unlike the transistors'; both are open (Design notes, Model).
 
 ## Set-up
 
@@ -217,7 +215,7 @@ that every failure stands in signoff/pending.
 | `make crossings` | the crossings, once outside CI (doc/crossings.rst) |
 | `make picture` | doc/quad_layout.png from the GDS |
 | `make split` | the supply split at ss_cold and fs_cold, once outside CI (design notes) |
-| `make twotone` | the transistor two-tone at tt and ss_cold, once outside CI (doc/twotone.rst) |
+| `make twotone` | the transistor two-tone at tt, ss_cold and fs_cold, once outside CI (doc/twotone.rst) |
 | `make plots` | the datasheet's plots and the runs they draw from (after `make twotone`) |
 
 `.ci/run` installs what CI needs and calls `make test`.
