@@ -3,6 +3,9 @@ Ebemix gain budget terms, small signal with the quad frozen in each state
 * the RF coupling onto the gates at 900 MHz, the quad from gate to IF node at 10 MHz
 * (gm0 with R_L, r_o and the buffer's input load), the IF pole as the quad's loss from
 * 10 to 100 MHz, and the buffer with its input coupling and the 1 pF load at 100 MHz.
+* The hold: with gate/pin = H at 900 MHz, the node's whole admittance is j w C_c / H, so
+* x = w R C_node = Re(H) / Im(H), the node's susceptance over its conductance to AC
+* ground, which the held pull-up sets; the lower of the two states is printed.
 .include benches/frozen.sp
 VDD VDD 0 {vdd}
 
@@ -19,6 +22,9 @@ let ifc = v(IFPC) - v(IFNC)
 let out = v(IFP) - v(IFN)
 let term = db(gate[89] / rf[89])
 set coupling_0 = "$&term"
+let h = gate[89] / rf[89]
+let term = real(h) / imag(h)
+set hold_x_0 = "$&term"
 let term = db(ifc[0] / gate[0])
 set quad_0 = "$&term"
 let term = db(ifc[9] / gate[9]) - db(ifc[0] / gate[0])
@@ -36,6 +42,9 @@ let ifc = v(IFPC) - v(IFNC)
 let out = v(IFP) - v(IFN)
 let term = db(gate[89] / rf[89])
 set coupling_1 = "$&term"
+let h = gate[89] / rf[89]
+let term = real(h) / imag(h)
+set hold_x_1 = "$&term"
 let term = db(ifc[0] / gate[0])
 set quad_1 = "$&term"
 let term = db(ifc[9] / gate[9]) - db(ifc[0] / gate[0])
@@ -51,5 +60,7 @@ echo "coupling_db = $&coupling_db"
 echo "quad_db = $&quad_db"
 echo "if_pole_db = $&if_pole_db"
 echo "buffer_db = $&buffer_db"
+let hold_x = min($hold_x_0, $hold_x_1)
+echo "hold_x = $&hold_x"
 .endc
 .end

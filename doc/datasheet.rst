@@ -168,18 +168,28 @@ amplifier tail V_SD, V                       at least 0.15   0.231   0.261   0.1
 gate rise to VB - 10 mV, ps                  at most 200     238     622     634      103      624      mixer     **not met**, pending
 gate fall to 50 mV, ps                       at most 100     135     216     222      93       150      mixer     **not met**, pending
 RF to gate coupling, dB                      at least -1.94  -2.93   -2.65   -2.67    -3.33    -2.89    frozen    **not met**, pending
+gate hold x at 900 MHz (*)                   at least 2.5    4.92    5.63    6.72     4.27     9.16     frozen    met
 LOA and LOB rise 20-80 %, ps                 at most 50      47.7    49.1    42.5     48.0     43.9     LO block  met
 LOA and LOB fall 20-80 %, ps                 at most 50      35.6    40.5    37.2     34.0     34.9     LO block  met
 LOA duty cycle, %                            47 to 53        51.3    50.3    49.2     52.5     50.1     LO block  met
 LO chain delay, ps                           at most 60      30.2    57.7    61.1     5.6      41.9     LO block  **not met** at ss_cold, pending
 LO delay change for 20 mV more VDD, ps       at most 2       1.31    1.97    2.59     1.05     2.06     LO block  **not met** at ss_cold and fs_cold, pending
 LO buffer power at tt, mW                    at most 3       2.96                                       LO block  met
+transistor IIP3 at -25 dBm a tone, dBm (*)   at least -3                     -4.13             -4.25    mixer     **not met**, pending
 LO output stress, V                          at most 1.32    1.187   1.070   1.075    1.308    1.070    LO block  met
 largest oxide voltage of a core device, V    at most 1.32    1.188   1.071   1.152    1.310    1.101    mixer     met
 lowest n+ diffusion, V                       at least -0.3   -0.056  -0.057  -0.063   -0.035   -0.073   mixer     met
 highest p+ over its n-well, V                at most 0.3     0.009   0.000   0.000    0.022    0.008    mixer     met
 spread of the four gates' RF coupling, dB    at most 0.1     0.025   0.028   0.028    0.023    0.026    quad      met
 ===========================================  ==============  ======  ======  =======  =======  =======  ========  ===============================
+
+The two rows marked (*) were added after the CI run named above, and their figures
+come from other runs of the same circuit on 2026-12-26: the gate hold from ``signoff
+sim signoff/ebemix.toml gainterms`` at the five corners, the transistor IIP3 from
+``make twotone`` (doc/twotone.rst). The gainterms bench reads the RF pins to the on
+gate at 900 MHz as H with the quad frozen and the pull-up held, and prints
+x = Re(H) / Im(H), the gate node's susceptance over its conductance to AC ground
+(x = w R C_node), so that the hold costs at most 0.65 dB of gain.
 
 At ss_hot, ss_cold and fs_cold the gate stops short of VB (by 48, 16 and 25 mV), so it
 never reaches VB - 10 mV and the switching bench counts the whole half period as its

@@ -669,7 +669,7 @@ lo_delay_slow          61.1 ps at ss_cold                           Input stage 
 lo_delay_supply        2.59 ps for 20 mV at ss_cold                 Split gate bias
 iip3_transistor        -4.13 dBm at ss_cold, -4.25 dBm at fs_cold,  IIP3 below the
                        transistor two-tone at -25 dBm a tone        specification at ss_cold,
-                       (outside CI)                                 Trials for the slow and
+                       (`make twotone`; a CI row since)             Trials for the slow and
                                                                     skew corners
 follower_gate_window   0.140 V stopped, 0.136 V running at fs_cold  Follower gate window,
                                                                     Overshoot and the fs_cold

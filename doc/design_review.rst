@@ -748,8 +748,10 @@ names the run that the build must make.
        sf_hot, sf_cold and ff_hot_low, extracted
      - conv on the built quad, extracted (`make crossings` on commit 14cf148): 7.04 dB
        at sf_hot, 8.47 dB at sf_cold and 7.20 dB at ff_hot_low, against 4.35, 6.78 and
-       5.84 dB with the landed switch. The frozen gate-node run printing x and REST was
-       not made. Closed for the gain.
+       5.84 dB with the landed switch. The gainterms bench now prints the hold's x with
+       the quad frozen (row gate_hold): 3.42 at sf_hot, 3.44 at sf_cold and 3.73 at
+       ff_hot_low against 2.5 (`signoff sim crossings/ebemix.toml gainterms`, same
+       circuit). REST was not printed. Closed.
    * - Y5
      - moderate
      - RF to gate coupling is -2.64 dB at tt (ratio 0.74). Reaching 0.8 needs an
@@ -807,8 +809,9 @@ names the run that the build must make.
      - Filled in on the built quad: conv, vbloop, startup, switching and loft at the
        five CI corners (clean-clone CI runs of commits 674b626 and 14cf148, equal
        figures), conv and ripple at eight crossings (`make crossings`), the ss_cold and
-       fs_cold intercepts (`make twotone`). V_DS - V_dsat, the hold's x, REST and
-       KRETURN are printed by no bench and were not filled in. Partly closed.
+       fs_cold intercepts (`make twotone`), and the hold's x, now the row gate_hold
+       (4.27 to 9.16 at the CI corners). V_DS - V_dsat, REST and KRETURN are printed by
+       no bench and were not filled in. Partly closed.
 
 Reading of the built gate switch
 --------------------------------
@@ -912,8 +915,8 @@ in 94 to 140 ns to 1 %, which matters only after a VB or trim step.
      - A 2 um sink or L = 0.5 um.
      - conv at sf_hot, extracted
      - conv at sf_hot on the built quad, extracted: 7.04 dB (`make crossings` on commit
-       14cf148), so the hold costs no gain row there. The sink's current was not
-       printed. Closed for the gain.
+       14cf148), so the hold costs no gain row there, and the hold's x reads 3.42
+       there (gainterms, row gate_hold). The sink's current was not printed. Closed.
    * - Z9
      - moderate
      - gate_fall reads 222 ps at ss_cold against 100 ps, about 150 ohm on 0.52 pF plus

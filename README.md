@@ -74,12 +74,14 @@ is the worst of 16 fixed mismatch seeds at each corner.
 | input IIP3, dBm, model | at least -3 | 2.03 | 1.05 | -1.67 | 2.41 | -1.03 | – | met on the model |
 | IIP3, dBm, model (stretch) | at least 3 | 2.03 | 1.05 | -1.67 | 2.41 | -1.03 | – | not met, stretch |
 | model's gain against the transistors, dB | at most 0.5 | 0.13 | 0.03 | 0.03 | 0.15 | 0.04 | – | met |
-| IIP3, dBm, transistor two-tone at -25 dBm a tone (outside CI) | | -1.51 | – | -4.13 | – | -4.25 | – | below -3 at ss_cold and fs_cold, open |
+| IIP3, dBm, transistor two-tone at -25 dBm a tone (`make twotone`) | at least -3 (ss_cold, fs_cold; project row) | -1.51 | – | -4.13 | – | -4.25 | – | **not met**, pending |
 
 The noise figure is an estimate from .noise with the quad frozen, and with the LO
 frozen the kicked pull-up sits in its held state, a channel that the first cut's pass
 device did not have on the gate node; it is a stretch row and gates nothing. The
-transistor two-tone is `make twotone` on the same commit's circuit (doc/twotone.rst).
+transistor two-tone is `make twotone` on the same circuit (doc/twotone.rst); since the
+commit after the run named above it is also the project row iip3_transistor, which CI
+runs at ss_cold and fs_cold at -25 dBm a tone.
 
 Design rows of the project's own configuration, same run:
 
@@ -94,10 +96,20 @@ Design rows of the project's own configuration, same run:
 | gate rise to VB - 10 mV, ps | at most 200 | 238 | 622 | 634 | 103 | 624 | **not met** |
 | gate fall to 50 mV, ps | at most 100 | 135 | 216 | 222 | 93 | 150 | **not met** |
 | RF to gate coupling, dB | at least -1.94 | -2.93 | -2.65 | -2.67 | -3.33 | -2.89 | **not met** |
+| gate hold x at 900 MHz (row gate_hold, see below) | at least 2.5 | 4.92 | 5.63 | 6.72 | 4.27 | 9.16 | met |
 | LO chain delay, ps | at most 60 (ss_cold) | 30.2 | 57.7 | 61.1 | 5.6 | 41.9 | **not met** at ss_cold |
 | LO delay for +20 mV, ps | at most 2 | 1.31 | 1.97 | 2.59 | 1.05 | 2.06 | **not met** at ss_cold and fs_cold |
 | LO output stress, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | 1.070 | met |
 | LO buffer power, mW | at most 3 (tt) | 2.96 | – | – | – | – | met |
+
+The gate hold row (gate_hold) was added after the run named above, and its figures
+come from `signoff sim signoff/ebemix.toml gainterms` at the five corners on the same
+circuit (2026-12-26). With the quad frozen and the pull-up held, the gainterms bench
+reads the RF pins to the on gate at 900 MHz as H and prints x = Re(H) / Im(H), the gate
+node's susceptance over its conductance to AC ground, x = w R C_node; at least 2.5 keeps
+the hold's loss of gain, 20 log(x / sqrt(1 + x^2)), under 0.65 dB. At the skew
+crossings it reads 3.42 (sf_hot), 3.44 (sf_cold) and 3.73 (ff_hot_low), from `signoff
+sim crossings/ebemix.toml gainterms`.
 
 At ss_hot, ss_cold and fs_cold the gate stops 48, 16 and 25 mV short of VB, so it never
 reaches VB - 10 mV and the bench counts the whole half period as its rise. The
@@ -235,12 +247,12 @@ tones are harmonics of 100 MHz, so a window of whole 10 ns periods gives exact D
 | vbloop | benches/vbloop.sp | VB loop phase margin, LO frozen in each state and stopped, and the follower's inner loop |
 | startup | benches/startup.sp | VB and IF settling after a 100 ns VDD ramp, against a run started in steady state |
 | noise | benches/noise.sp | DSB noise figure, an estimate from .noise with the quad frozen in each state |
-| gainterms | benches/gainterms.sp | gain budget terms with the quad frozen |
+| gainterms | benches/gainterms.sp | gain budget terms with the quad frozen, and the on gate node's hold x at 900 MHz |
 | switching | benches/switching.sp | switching term from the running gates, gate rise and fall, their shifts for 20 mV more VDD, and the core's device ratings |
 | quad | benches/quad.sp | RF to gate coupling of the drawn quad, its four gates' spread (signoff/quad.toml) |
 | model | model/model.py | the model's IIP3 and its conversion gain against a fresh transistor run, with the model's sidebands and the share of the gain that the held RF sample gives (see The model) |
 | split | benches/split.sp | the ripple bench with one supply a block and the tone on the chosen ones; recorded by `make split`, no row |
-| twotone | benches/twotone.sp | transistor two-tone at 900 and 910 MHz, IIP3 over the last 100 ns of 600 ns; recorded by `make twotone`, no row |
+| twotone | benches/twotone.sp | transistor two-tone at 900 and 910 MHz, IIP3 over the last 100 ns of 600 ns; row iip3_transistor at ss_cold and fs_cold, and `make twotone` records two levels |
 | *_block | benches/blocks/*.sp | each block alone with its neighbours' loads |
 
 benches/ebemix.benches.toml lists the cells and benches, and both signoff/ebemix.toml
