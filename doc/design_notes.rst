@@ -627,8 +627,22 @@ CI over its time aim
   half hour). The spec check took 2406 s and the two faults 717 s. On the built gate
   switch `.ci/run` took 2298 s (38 minutes, 222 minutes of user time) on a clean clone of
   commit 674b626; the clean-clone run of commit 14cf148 shared the machine with `make
-  crossings`, `make split` and `make twotone` and gives no time figure. Open, listed as
-  ci_time.
+  crossings`, `make split` and `make twotone` and gives no time figure. With the two
+  transistor two-tone runs of the iip3_transistor row added, a clean clone of commit
+  4244a1b took 2662 s (44 minutes, 284 minutes of user time) alone on the machine: the
+  spec check 1950 s, the two faults 599 s. By its run folders' file times the spec
+  check ran about 250 minutes of single-core runs (loft 86, start-up 56, model 26,
+  ripple 22, conv 16, switching 13, vb_bias_block 10, vbloop 9, twotone 7,
+  lo_buffer_block 6), packed within 1.1 minutes of the ideal on 8 cores, with the
+  start-up runs and the two-tone last. Two cuts were tried against their long runs at
+  ss_cold and fs_cold (signoff sim on a copy of that commit with the one deck changed,
+  2026-12-26; the long runs are that CI run's). The loft
+  deck at 120 ns in place of 160 ns read 7.04 and 7.69 mV on its worst seed against
+  5.80 and 6.63 mV, so the feedthrough has not settled by 120 ns and the deck stays at
+  160 ns. The start-up deck's ramped run at 1300 ns in place of 1500 ns gave the same
+  settle times and overshoot and moved the end-state figures by at most 0.004 % and
+  0.004 dB, so it runs 1300 ns now, and the two-tone row comes first among the project's
+  rows so that it starts before the short block benches. Open, listed as ci_time.
 
 Open rows
 ---------

@@ -594,6 +594,10 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
      - The all-toned case agrees to 0.002 dB. LO path 33.2 and 30.3 dB, vb_bias with the
        IF buffer 39.9 and 40.9 dB, loads 49.2 and 48.2 dB, in phase 29.0 and 27.3 dB.
        The bias-and-buffer path is a new shortfall of about 12 dB against its share.
+       On the built circuit (`make split` on commit 14cf148) the all-toned case agrees
+       to 0.03 dB; LO path 42.1 and 45.2 dB, vb_bias with the IF buffer 46.0 and
+       46.3 dB, loads 49.4 and 48.9 dB, in phase 35.8 and 37.1 dB, against 39.4 and
+       38.4 dB all toned. No path meets its budget; open.
    * - V2
      - serious
      - No single direction reaches the LO path's 50 dB.
@@ -615,7 +619,8 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
        added) after the build
      - Trial 1 keeps 6.08, 7.78 and 6.67 dB at sf_hot, sf_cold and ff_hot_low (T1a;
        T1c 5.76 dB at sf_hot). Trial 2 lost the gain at every fast-PMOS crossing (0.99,
-       2.85 and 3.16 dB). The crossings are not rerun, since no trial is built yet.
+       2.85 and 3.16 dB). Built (T1d with an 8 um IF capacitor), extracted, `make
+       crossings` on commit 14cf148: 7.04, 8.47 and 7.20 dB. Closed.
    * - V6
      - minor
      - A kick of fixed depth is bounded by the rating where VB is highest.
@@ -624,7 +629,9 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
      - trial table; fs_cold run
      - Trial 1 kicks K to -0.63 V at ss_cold and -0.84 V at ff_cold, and its largest
        oxide voltage at ff_cold is 1.3095 V, set by the LO swing. Trial 2's is 1.03 V
-       at ss_cold. fs_cold on the landed quad reads 1.07 V.
+       at ss_cold. fs_cold on the landed quad reads 1.07 V. Built, extracted: 1.310 V
+       at ff_cold and 1.101 V at fs_cold (CI run of commit 14cf148), but 1.361 V at
+       ss, 1.32 V and -40 C (`make crossings`), open under crossings.
    * - V7
      - minor
      - Rows already met could be sent to pending at the new corner without cause.
@@ -632,13 +639,18 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
      - fs_cold run; signoff/pending
      - follower_gate_window_stopped and _running (0.140 and 0.136 V) and
        lo_delay_supply_corners (2.09 ps) are listed with their causes. Every other
-       met row holds at fs_cold, LO feedthrough at 9.95 mV on its worst seed.
+       met row holds at fs_cold, LO feedthrough at 9.95 mV on its worst seed. Built
+       circuit (CI run of commit 14cf148): the same three rows miss at fs_cold (0.140,
+       0.136 V and 2.06 ps) and stay listed; LO feedthrough 6.63 mV.
    * - V8
      - minor
      - fs_cold uses typical passives while the loads' path is worse with wcs rppd.
      - fs_cold_wcs joins the crossings, and ripple runs at every crossing.
      - crossings/ebemix.toml
-     - Added. Not run yet.
+     - Added and run on the built circuit (`make crossings` on commit 14cf148):
+       sidebands 40.3 dB and conversion gain 11.16 dB at fs_cold_wcs; the follower
+       gate window misses there as at fs_cold (0.142 and 0.139 V), listed under
+       crossings.
    * - X1
      - serious
      - Sidebands at fs_cold are worse than at any earlier CI corner.
@@ -646,7 +658,8 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
      - fs_cold run; split
      - 27.9 dB (AM 29.5, PM 33.3). The kick drivers' supply alone gives 27.8 dB, and
        the gain's slope against VB is 77 dB/V there, so VB's 1.43 mV tone alone gives
-       about 44 dB.
+       about 44 dB. Built circuit, extracted (CI run of commit 14cf148): 38.4 dB (AM
+       43.9, PM 43.8) with a slope of 21.8 dB/V and 0.93 mV of VB tone. Open.
    * - X2
      - serious
      - The gate rises in 635 ps at ss_cold, longer than the 625 ps half period, and its
@@ -655,7 +668,9 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
      - switching at ss_cold and fs_cold in the trial table
      - Landed quad 624 ps at fs_cold with the plateau 55 mV low. Trial 1 gives 305 to
        309 ps at ss_cold and 345 ps at fs_cold with the plateau 9 mV low, trial 2 308 ps
-       at ss_cold but 597 ps at fs_cold. Every trial still misses 200 ps.
+       at ss_cold but 597 ps at fs_cold. Every trial still misses 200 ps. Built,
+       extracted: the gate stops 16 and 25 mV short of VB at ss_cold and fs_cold, so
+       the rise reads the whole half period (634 and 624 ps). Open.
    * - X3
      - serious
      - The transistor intercept at ss_cold is below -3 dBm while the model passes.
@@ -663,7 +678,8 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
      - trial table
      - Trial 1 gives -4.20 dBm at ss_cold and -4.91 to -5.12 dBm at fs_cold, with the
        drains 70 mV above V_dsat at the tone peaks. Trial 2 gives +0.72 and -3.84 dBm.
-       No trial meets -3 dBm at both corners.
+       No trial meets -3 dBm at both corners. Built, extracted (`make twotone`):
+       -4.13 and -4.25 dBm; now the row iip3_transistor, pending.
    * - X4
      - moderate
      - A start-up fix that moves VB's settling after the LO starts can break a met row.

@@ -51,10 +51,14 @@ clone of commit 14cf148 ("Split deck: the 8 um IF pole capacitor of the built co
 2026-12-26) with an empty HOME, which writes them to build/signoff/ebemix/spec/values.csv
 and to each bench's run folder there. The circuit is that of commit "Gate switch built
 as the second cut: 0.36 pF coupling, ..." (674b626), whose own clean-clone run gave the
-same figures; the commits after it change only the documents, the pending list, the
-split deck and the crossings' configuration. The first cut's column is its own sign-off run of
-2026-12-24 (schematic, NMOS pass kicked above VDD), at its worst corner. LO feedthrough
-is the worst of 16 fixed mismatch seeds at each corner.
+same figures. The commits after 674b626 change the documents, the pending list, the
+crossings' configuration, the split deck, the project's rows (gate_hold and
+iip3_transistor, below), the gainterms deck's printed figures and the start-up deck's
+length (1300 ns in place of 1500 ns, which leaves the settle and overshoot figures
+unchanged at ss_cold and fs_cold and moves the end-state figures by at most 0.004 %
+and 0.004 dB; design notes, CI over its time aim), not the circuit. The first cut's
+column is its own sign-off run of 2026-12-24 (schematic, NMOS pass kicked above VDD), at
+its worst corner. LO feedthrough is the worst of 16 fixed mismatch seeds at each corner.
 
 | row (specification) | limit | tt, extracted | ss_hot, extracted | ss_cold, extracted | ff_cold, extracted | fs_cold, extracted | first cut, worst | status |
 |---|---|---|---|---|---|---|---|---|
