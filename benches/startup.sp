@@ -13,8 +13,8 @@ set num_threads=1
 tran 5p 300n 0 10p
 wrdata startup_reference.dat v(XDUT.VB) v(IFP) v(IFN)
 * the ramped run, to 1300 ns: 210 ns past the 1000 ns settle limit from 90 % of VDD;
-* against the 1500 ns run at ss_cold and fs_cold the settle times and overshoot are the
-* same and the end-state figures move by 0.004 % and 0.004 dB
+* against the 1500 ns run at ss_cold and fs_cold the settle times are the same, the
+* overshoot moves by 0.004 points and the end-state figures by 0.004 % and 0.004 dB
 alterparam vdd_start=0
 alterparam iref_start=0
 reset

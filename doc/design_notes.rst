@@ -640,9 +640,13 @@ CI over its time aim
   deck at 120 ns in place of 160 ns read 7.04 and 7.69 mV on its worst seed against
   5.80 and 6.63 mV, so the feedthrough has not settled by 120 ns and the deck stays at
   160 ns. The start-up deck's ramped run at 1300 ns in place of 1500 ns gave the same
-  settle times and overshoot and moved the end-state figures by at most 0.004 % and
-  0.004 dB, so it runs 1300 ns now, and the two-tone row comes first among the project's
-  rows so that it starts before the short block benches. Open, listed as ci_time.
+  settle times, moved the overshoot by 0.004 points and the end-state figures by at
+  most 0.004 % and 0.004 dB, so it runs 1300 ns now, and the two-tone row comes first
+  among the project's rows so that it starts before the short block benches. With both,
+  a clean clone of commit 59b8cc2 took 2480 s (41 minutes, 264 minutes of user time)
+  alone on the machine: the spec check 1736 s, the two faults 624 s. That is within the
+  43 minutes that CI took on four corners, but not the 30 minute aim or 3 hours of one
+  core. Open, listed as ci_time.
 
 Open rows
 ---------

@@ -54,9 +54,9 @@ as the second cut: 0.36 pF coupling, ..." (674b626), whose own clean-clone run g
 same figures. The commits after 674b626 change the documents, the pending list, the
 crossings' configuration, the split deck, the project's rows (gate_hold and
 iip3_transistor, below), the gainterms deck's printed figures and the start-up deck's
-length (1300 ns in place of 1500 ns, which leaves the settle and overshoot figures
-unchanged at ss_cold and fs_cold and moves the end-state figures by at most 0.004 %
-and 0.004 dB; design notes, CI over its time aim), not the circuit. The first cut's
+length (1300 ns in place of 1500 ns, which leaves the settle times unchanged at ss_cold
+and fs_cold and moves the overshoot by 0.004 points and the end-state figures by at
+most 0.004 % and 0.004 dB; design notes, CI over its time aim), not the circuit. The first cut's
 column is its own sign-off run of 2026-12-24 (schematic, NMOS pass kicked above VDD), at
 its worst corner. LO feedthrough is the worst of 16 fixed mismatch seeds at each corner.
 
