@@ -20,9 +20,9 @@ let gate = v(XCORE.XQ.G1) - v(XCORE.XQ.G2)
 let rf = v(RFP) - v(RFN)
 let ifc = v(IFPC) - v(IFNC)
 let out = v(IFP) - v(IFN)
-let term = db(gate[89] / rf[89])
-set coupling_0 = "$&term"
 let h = gate[89] / rf[89]
+let term = db(h)
+set coupling_0 = "$&term"
 let term = real(h) / imag(h)
 set hold_x_0 = "$&term"
 let term = db(ifc[0] / gate[0])
@@ -40,9 +40,9 @@ let gate = v(XCORE.XQ.G3) - v(XCORE.XQ.G4)
 let rf = v(RFP) - v(RFN)
 let ifc = v(IFPC) - v(IFNC)
 let out = v(IFP) - v(IFN)
-let term = db(gate[89] / rf[89])
-set coupling_1 = "$&term"
 let h = gate[89] / rf[89]
+let term = db(h)
+set coupling_1 = "$&term"
 let term = real(h) / imag(h)
 set hold_x_1 = "$&term"
 let term = db(ifc[0] / gate[0])
