@@ -6,7 +6,7 @@ PYTHON ?= python3
 BENCHES_TT := conv loft ripple vbloop startup noise gainterms switching \
 	lo_buffer_block vb_bias_block if_buffer_block
 
-.PHONY: all tt test layout rules picture signoff unit lock clean crossings split
+.PHONY: all tt test layout rules picture signoff unit lock clean crossings split times
 
 all: tt
 
@@ -17,7 +17,7 @@ tt:
 	done
 
 # CI: the quad's layout and its two-rule check, sign-off on every configuration, then
-# the unit tests, whose summary ends the log
+# the unit tests; .ci/run then prints each bench's run time (make times)
 test: layout rules signoff unit
 
 # the quad's GDS from the kit's PCells
@@ -41,6 +41,10 @@ signoff:
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# single-core run time of each bench in the last sign-off runs, and their sum
+times:
+	$(PYTHON) benches/bench_times.py build/signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -104,12 +108,13 @@ split_table:
 	    | tee $(SPLIT)/$$corner.txt; test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
 
-# the transistor two-tone, once outside CI (doc/twotone.rst): tt, ss_cold and fs_cold at -25 and
-# -20 dBm per tone (EMF per half 25.15 and 44.72 mV), each run in its own folder with its
-# log; the two levels of a corner run side by side, so at most 2 jobs
+# the transistor two-tone, once outside CI (doc/twotone.rst): tt, ss_cold and fs_cold at -25
+# dBm per tone, the level of the model bench's two-tone, and 6 dB lower, to show that level on
+# the 3:1 slope (EMF per half 25.15 and 12.60 mV), each run in its own folder with its log;
+# the two levels of a corner run side by side, so at most 2 jobs
 .PHONY: twotone
 TWOTONE_CORNERS := tt ss_cold fs_cold
-TWOTONE_LEVELS := m25:25.15m m20:44.72m
+TWOTONE_LEVELS := m25:25.15m m31:12.60m
 twotone: SHELL := /bin/bash
 twotone: .SHELLFLAGS := -o pipefail -c
 twotone: layout
@@ -157,7 +162,7 @@ plots: picture
 	  ss_cold=$(PLOTS)/ripple_ss_cold/spec/ripple/ss_cold/ripple.dat
 	$(PYTHON) doc/plots/vb_startup.py $(PLOTS)/startup_tt/spec/startup/tt/startup.dat \
 	  $(PLOTS)/startup_tt/spec/startup/tt/startup_reference.dat
-	$(PLOT_SIM) model --corner tt -j 1 --out $(PLOTS)/model_tt 2>&1 | tee $(PLOTS)/model_tt.log; \
-	  $(PLOT_STATUS)
-	$(PYTHON) doc/plots/two_tone.py $(PLOTS)/model_tt/spec/model/tt build/twotone/tt_m25 \
-	  build/twotone/tt_m20 --corner tt
+	$(PLOT_SIM) model --corner ss_cold -j 1 --out $(PLOTS)/model_ss_cold 2>&1 \
+	  | tee $(PLOTS)/model_ss_cold.log; $(PLOT_STATUS)
+	$(PYTHON) doc/plots/two_tone.py $(PLOTS)/model_ss_cold/spec/model/ss_cold \
+	  build/twotone/ss_cold_m25 build/twotone/ss_cold_m31 --corner ss_cold

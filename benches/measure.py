@@ -392,6 +392,254 @@ def supply_shifts(low_path, high_path):
             "plateau_mv": 1e3 * low_plateau}
 
 
+NOISE_SUM_TOLERANCE = 0.01
+NOISE_TOP_COUNT = 3
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+def noise_powers(path):
+    """Output noise power of each device in one noise plot, and the plot's total.
+
+    The noise bench prints the plot with print all, one `name = value` line a vector,
+    in V/sqrt(Hz). A device's own vector is onoise_<instance>; the generators inside it
+    follow as onoise_<instance>_<generator>, some of them twice under one name, and are
+    left out because the device's vector already holds them.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such noise file")
+    vectors = {}
+    with open(path) as lines:
+        for number, line in enumerate(lines, 1):
+            if not line.strip():
+                continue
+            # generator names of OSDI devices may hold spaces (nr1_body 1/f noise)
+            name, equals, text = line.rpartition("=")
+            name = name.strip()
+            try:
+                value = float(text) if equals and name else None
+            except ValueError:
+                value = None
+            if value is None or not math.isfinite(value) or value < 0:
+                raise MeasureError(f"{path}:{number}: not a noise vector: {line.strip()!r}")
+            vectors.setdefault(name, []).append(value)
+
+    for name in ("frequency", "onoise_spectrum"):
+        if len(vectors.get(name, [])) != 1:
+            raise MeasureError(f"{path}: expected {name} exactly once")
+    unexpected = [name for name in vectors if not name.startswith(("onoise_", "inoise_"))
+                  and name != "frequency"]
+    if unexpected:
+        raise MeasureError(f"{path}: not a noise vector: {unexpected[0]}")
+
+    instances = {name[len("onoise_"):] for name in vectors
+                 if name.startswith("onoise_") and name != "onoise_spectrum"}
+    devices = {}
+    for instance in instances:
+        cuts = [index for index, letter in enumerate(instance) if letter == "_"]
+        if any(instance[:index] in instances for index in cuts):
+            continue
+        if any(letter.isspace() for letter in instance):
+            raise MeasureError(f"{path}: {instance!r} is neither a device nor one of its generators")
+        values = vectors["onoise_" + instance]
+        if len(values) != 1:
+            raise MeasureError(f"{path}: device {instance} is listed {len(values)} times")
+        devices[instance] = values[0] ** 2
+    if not devices:
+        raise MeasureError(f"{path}: no device contributions")
+    return devices, vectors["onoise_spectrum"][0] ** 2
+
+
+def read_netlists(paths):
+    """Instances of every subcircuit, and of the top level, as {name: (nets, model)}.
+
+    Elements other than subcircuit instances are kept by name with no model, so a noise
+    vector of a resistor drawn in a cell can be found too.
+    """
+    if not paths:
+        raise MeasureError("no netlist to name the noise contributors")
+    cells, top = {}, {}
+    for path in paths:
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path}: no such netlist")
+        cards = []
+        with open(path) as lines:
+            for number, line in enumerate(lines, 1):
+                words = []
+                for word in line.lower().split():
+                    if word.startswith(("$", ";")):
+                        break
+                    words.append(word)
+                if not words or words[0].startswith("*"):
+                    continue
+                if words[0].startswith("+"):
+                    if not cards:
+                        raise MeasureError(f"{path}:{number}: a continuation of no line")
+                    words[0] = words[0][1:]
+                    cards[-1][1].extend(word for word in words if word)
+                else:
+                    cards.append((number, words))
+
+        cell = None
+        for number, words in cards:
+            where = f"{path}:{number}"
+            if words[0] == ".subckt":
+                if cell is not None or len(words) < 2:
+                    raise MeasureError(f"{where}: a .subckt inside another or without a name")
+                if words[1] in cells:
+                    raise MeasureError(f"{where}: subcircuit {words[1]} is defined twice")
+                cell = words[1]
+                cells[cell] = {}
+            elif words[0] == ".ends":
+                if cell is None or words[1:] not in ([], [cell]):
+                    raise MeasureError(f"{where}: an .ends that closes no open subcircuit")
+                cell = None
+            elif words[0].startswith("."):
+                continue
+            else:
+                body = top if cell is None else cells[cell]
+                name, nets, model = netlist_element(words, where)
+                if name in body:
+                    raise MeasureError(f"{where}: {name} is listed twice in "
+                                       f"{cell or 'the top level'}")
+                body[name] = (nets, model)
+        if cell is not None:
+            raise MeasureError(f"{path}: subcircuit {cell} has no .ends")
+    return cells, top
+
+
+def netlist_element(words, where):
+    name = words[0]
+    if not name[0].isalpha():
+        raise MeasureError(f"{where}: not a netlist line: {' '.join(words)!r}")
+    if name[0] != "x":
+        if len(words) < 3:
+            raise MeasureError(f"{where}: {name} needs two nodes")
+        return name, words[1:3], None
+    nodes = []
+    for index, word in enumerate(words[1:], 1):
+        if "=" in word:
+            if not all("=" in rest and not rest.startswith("=") for rest in words[index:]):
+                raise MeasureError(f"{where}: {name} has a word among its parameters")
+            break
+        nodes.append(word)
+    if len(nodes) < 2:
+        raise MeasureError(f"{where}: {name} needs nets and a subcircuit")
+    nets, model = nodes[:-1], nodes[-1]
+    if model in MOS_MODELS and len(nets) != 4:
+        raise MeasureError(f"{where}: {name} is a {model} with {len(nets)} terminals, not four")
+    return name, nets, model
+
+
+def noise_instance(name, cells, top):
+    """The cell path, cell body and instance that a device's noise vector belongs to.
+
+    ngspice names a device in a subcircuit <letter>.<instance path>.<element>; the PDK
+    wraps its transistors and resistors in subcircuits, so the vector of a transistor
+    ends in the wrapper's own element (n.xcore.xq.x104.nsg13_lv_pmos). A device of the
+    bench's own top level, with no path, gives None.
+    """
+    parts = name.split(".")
+    if len(parts) == 1:
+        return None
+    if len(parts) < 3 or len(parts[0]) != 1 or not all(parts):
+        raise MeasureError(f"{name}: not the noise vector of a device in a subcircuit")
+    path, element = parts[1:-1], parts[-1]
+    body, cell = top, "the top level"
+    for depth, instance in enumerate(path):
+        if instance not in body:
+            raise MeasureError(f"{name}: the netlists hold no {instance} in {cell}")
+        model = body[instance][1]
+        if model in cells:
+            body, cell = cells[model], model
+        elif depth == len(path) - 1:
+            return ".".join(path[:depth]), body, instance
+        else:
+            raise MeasureError(f"{name}: {instance} in {cell} is no subcircuit of the netlists")
+    if element not in body:
+        raise MeasureError(f"{name}: the netlists hold no {element} in {cell}")
+    return ".".join(path), body, element
+
+
+def finger_key(nets, model):
+    drain, gate, source, bulk = nets
+    if drain == bulk or (source != bulk and drain < source):
+        drain, source = source, drain
+    return model, drain, gate, source, bulk
+
+
+def noise_groups(powers, netlists):
+    """Device powers summed over the parallel fingers of each transistor.
+
+    Transistors of one subcircuit with the same model and nets (drain and source either
+    way round) are the fingers of one device, which the layout extraction lists one
+    instance a finger. A device of two or more fingers is named by its path, model and
+    nets; any other device keeps the name of its own vector.
+    """
+    cells, top = read_netlists(netlists)
+    groups, members, sizes = {}, {}, {}
+    for name, power in powers.items():
+        found = noise_instance(name, cells, top)
+        label = name
+        if found is not None:
+            path, body, instance = found
+            nets, model = body[instance]
+            if model in MOS_MODELS:
+                key = finger_key(nets, model)
+                fingers = [other for other, (other_nets, other_model) in body.items()
+                           if other_model in MOS_MODELS
+                           and finger_key(other_nets, other_model) == key]
+                if len(fingers) > 1:
+                    model, drain, gate, source, bulk = key
+                    well = "" if bulk == source else f" b={bulk}"
+                    label = (f"{path or 'top'} {model} d={drain} g={gate} s={source}{well} "
+                             f"({len(fingers)} fingers)")
+                    members.setdefault(label, set()).add(instance)
+                    sizes[label] = len(fingers)
+        groups[label] = groups.get(label, 0.0) + power
+    for label, found in members.items():
+        if len(found) != sizes[label]:
+            raise MeasureError(f"the noise files list {len(found)} of the fingers of {label}")
+    return groups
+
+
+def noise_contributors(states, netlists):
+    """Devices by their share of the output noise power, in percent, largest first.
+
+    Powers are summed over the state files, as the bench sums the total, and over the
+    fingers of each device found in the netlists. The devices must account for the
+    total within NOISE_SUM_TOLERANCE. Equal shares are ordered by name, so the ranking
+    does not depend on the file's order.
+    """
+    powers, total = {}, 0.0
+    for path in states:
+        devices, state_total = noise_powers(path)
+        if powers and set(devices) != set(powers):
+            raise MeasureError(f"{path}: lists other devices than {states[0]}")
+        for instance, power in devices.items():
+            powers[instance] = powers.get(instance, 0.0) + power
+        total += state_total
+    if not states or total <= 0:
+        raise MeasureError("no output noise")
+    listed = sum(powers.values())
+    if abs(listed - total) > NOISE_SUM_TOLERANCE * total:
+        raise MeasureError(f"the devices add up to {listed:.4e} V^2/Hz of output noise, "
+                           f"not the total of {total:.4e} V^2/Hz")
+    ranked = sorted(noise_groups(powers, netlists).items(), key=lambda item: (-item[1], item[0]))
+    return [(device, 100 * power / total) for device, power in ranked]
+
+
+def noise_top(state_a, state_b, *netlists):
+    """The largest contributors' shares as figures; their names go on their own lines."""
+    ranked = noise_contributors((state_a, state_b), netlists)
+    if len(ranked) < NOISE_TOP_COUNT:
+        raise MeasureError(f"fewer than {NOISE_TOP_COUNT} noise contributors")
+    figures = {}
+    for place, (device, share) in enumerate(ranked[:NOISE_TOP_COUNT], 1):
+        print(f"noise contributor {place}: {device}")
+        figures[f"noise_top{place}_pct"] = share
+    return figures
+
+
 # each command: its function, and how many leading arguments are files in the run
 # folder (None: all of them); later arguments are paths from the project's root
 COMMANDS = {
@@ -405,6 +653,7 @@ COMMANDS = {
     "switching": (switching, None),
     "shifts": (supply_shifts, None),
     "ratings": (device_ratings.ratings, 1),
+    "contributors": (noise_top, 2),
 }
 
 

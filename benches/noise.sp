@@ -13,10 +13,14 @@ noise v(KT) VKT lin 1 100meg 100meg
 let kt = onoise_spectrum^2
 set kt4_100 = "$&kt"
 
+* The summary count of 1 keeps every device's onoise_ vector in the new plot, which
+* the noise run makes current, so print all writes them before anything is added.
+
 * phase A on
 alterparam lo_state = 0
 reset
-noise v(IFP,IFN) VRFP lin 1 100meg 100meg
+noise v(IFP,IFN) VRFP lin 1 100meg 100meg 1
+print all > noise_a.txt
 let out = onoise_spectrum^2
 set out_a = "$&out"
 ac lin 1 100meg 100meg
@@ -26,7 +30,8 @@ set gain_a = "$&gain"
 * phase B on
 alterparam lo_state = 1
 reset
-noise v(IFP,IFN) VRFP lin 1 100meg 100meg
+noise v(IFP,IFN) VRFP lin 1 100meg 100meg 1
+print all > noise_b.txt
 let out = onoise_spectrum^2
 set out_b = "$&out"
 ac lin 1 100meg 100meg

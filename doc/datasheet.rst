@@ -320,27 +320,29 @@ source. It carries the conversion gain, the third-order nonlinearity of the gate
 drains, the loads and the buffer, the LO feedthrough and the supply's paths to the gain.
 
 At every corner the model's conversion gain lies within 0.15 dB of the transistors'.
-Its third-order intercept is optimistic: the transistor two-tone (doc/twotone.rst, ``make
-twotone``) was run at tt, ss_cold and fs_cold at -25 and -20 dBm a tone on the built
-circuit, and the model, at -30 dBm a tone, reads 3.5 dB higher at tt, 2.5 dB higher at
-ss_cold and 3.2 dB higher at fs_cold.
+Its gate node is nonlinear where the transistors are: the node's capacitance bends with
+the gate voltage as an AC sweep of the extracted quad gives it, and the pull-up's and
+pull-down's current bends with the gate's departure as their copies' DC sweeps give
+it. The model bench runs the transistor two-tone at ss_cold and fs_cold with the model's
+own tones (900 and 910 MHz), level (-25 dBm a tone) and 100 ns window, and the project's
+rows hold the transistors to -3 dBm and the model's error to between -1.5 and +0.5 dB.
 
-=======  =================  ===================  ===================
-corner   model, -30 dBm     transistors, -25     transistors, -20
-=======  =================  ===================  ===================
-tt       2.03 dBm           -1.51 dBm            -1.65 dBm
-ss_cold  -1.67 dBm          -4.13 dBm            -4.27 dBm
-fs_cold  -1.03 dBm          -4.25 dBm            -4.42 dBm
-=======  =================  ===================  ===================
+=======  ================  ===================  ===================  ==============
+corner   model, -25 dBm    transistors, -25     transistors, -31     model error
+=======  ================  ===================  ===================  ==============
+tt       -1.51 dBm         -1.51 dBm            -1.43 dBm            0.01 dB
+ss_cold  -4.22 dBm         -4.13 dBm            -4.07 dBm            -0.09 dB
+fs_cold  -4.27 dBm         -4.25 dBm            -4.13 dBm            -0.02 dB
+=======  ================  ===================  ===================  ==============
 
-The model's column is from the CI run named in section Performance. The transistors'
-intercept moves by at most 0.17 dB between the two levels, so both levels sit on the
-3:1 slope. The model takes the gate node as linear in the RF charge and its capacitance
-and the switches' conductance as functions of time only, not of the gate voltage, so
-whatever third order the gate node adds is missing from it; fitting those against the
-gate voltage is the next change to the model. At ss_cold and fs_cold the circuit misses
-the specification's -3 dBm by 1.1 to 1.3 dB, an open item of the design
-(iip3_transistor in signoff/pending).
+The ss_cold and fs_cold rows are the model bench's own two-tones. The tt row and the
+-31 dBm column are ``make twotone`` (doc/twotone.rst), whose -25 dBm runs equal the model
+bench's. Between -31 and -25 dBm the transistors move by 0.06 to 0.11 dB, so the level
+sits on the 3:1 slope. The model, being held to the circuit, now reads the circuit's
+miss: at ss_hot, ss_cold and fs_cold the specification's IIP3 row is missed by 0.2 to
+1.3 dB, an open item of the design (iip3_model and iip3_transistor in signoff/pending).
+The 600 ns transistor run still drifts by 0.03 to 0.08 dB in its last 100 ns, so the
+transistors' figures may read that much high.
 
 The model's supply term gives the total sidebands within 0.6 dB of the transistors at
 ss_hot, ss_cold, ff_cold and fs_cold and 2.3 dB high at tt, but splits them into AM and

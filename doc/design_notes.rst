@@ -512,12 +512,38 @@ Drain terms too narrow and a linear buffer
   +2.2 dBm at tt and -1.8 dBm at ss_cold (model bench, 4-corner sim of 2026-12-25),
   against -0.36 and -5.66 dBm on the transistors at -25 dBm a tone.
 
-  The model is still 2.5 dB (tt) and 3.9 dB (ss_cold) optimistic. With VB from an ideal
+  The model was still 2.5 dB (tt) and 3.9 dB (ss_cold) optimistic. With VB from an ideal
   source the transistor core's IIP3 moved by 0.4 dB only (plain ngspice copy of the tt
-  two-tone), so the VB path is not the rest. The gate node is linear in the model, while
-  the transistors' pull-up and gate capacitance bend with the gate voltage, and the
-  gate itself holds products 67 dB below its RF at -25 dBm; we have not shown that this
-  is the rest. The transistor record stands in signoff/pending as iip3_transistor.
+  two-tone), so the VB path is not the rest. The next entry has the rest.
+
+Gate node linear in the model
+  On the built quad the model read +2.03 dBm at tt, -1.67 dBm at ss_cold and -1.03 dBm
+  at fs_cold at -30 dBm a tone, 3.5, 2.5 and 3.2 dB above the transistor two-tone at
+  -25 dBm. The level was not the cause: at -25 dBm the same fitted models read -1.62 dBm
+  at ss_cold and -0.98 dBm at fs_cold, and both the model and the transistors move by
+  less than 0.11 dB between -25 and -31 dBm (doc/twotone.rst). A copy of the ss_cold
+  two-tone that also wrote the IF core nodes and the gates (plain ngspice on a copy of
+  the `make twotone` run, 2026-12-26) put the gap ahead of the IF buffer. At the core
+  nodes the transistors read -2.80 dBm and the model +0.85 dBm. The buffer's own product
+  was about the same in both (-53.3 and -54.0 dBc against its fundamental, taking the
+  two parts in phase).
+
+  Two changes were tried on the model bench's block runs at ss_cold. Drain terms fitted
+  over +-210 mV in place of +-120 mV (each core node swings up to 170 mV with two tones
+  in phase) moved the intercept by 0.03 dB. Making the gate node nonlinear closed the
+  gap. The node's capacitance now bends with the gate voltage, with its slopes read
+  from an AC sweep of the extracted quad over VB at the running kick and drain levels
+  (model/gate_node.sp), and the switches' current carries its second- and third-order
+  terms in the gate's deviation, from the switch copies along each running gate. With
+  both, the model reads -4.22 dBm at ss_cold, -4.27 dBm at fs_cold and -1.51 dBm at tt
+  against -4.13, -4.25 and -1.51 dBm on the transistors, and its conversion gain moved
+  by 0.002 dB at most (model bench sim at ss_cold, fs_cold and tt, 2026-12-26). Taken
+  apart on copies of the ss_cold fit, the switches' terms alone give -4.28 dBm and the
+  capacitance's alone -1.74 dBm, against -1.65 dBm with neither. The products come from
+  the pull-up and pull-down conducting differently as the RF moves the gate, most of all
+  while the gate is released and the held RF sample is set. The capacitance's slope
+  adds little. The model now shows the iip3_model row missing where the transistors do
+  (listed in signoff/pending).
 
 IIP3 below the specification at ss_cold
   The transistor two-tone gives -5.66 dBm at ss_cold at -25 dBm a tone (doc/twotone.rst)
@@ -648,6 +674,52 @@ CI over its time aim
   43 minutes that CI took on four corners, but not the 30 minute aim or 3 hours of one
   core. Open, listed as ci_time.
 
+  .ci/run now ends with each bench's single-core time and their sum, read from the
+  file times of signoff's run folders (benches/bench_times.py, also `make times`). On
+  the clean-clone run of commit f520ac6 (2584 s) the table reads, in minutes of one
+  core:
+
+  ===========================  =====  =======
+  bench (check)                runs   minutes
+  ===========================  =====  =======
+  loft                         80     79.5
+  startup                      5      49.2
+  model (width fault)          5      27.7
+  model                        5      26.9
+  ripple                       5      23.9
+  conv                         5      15.8
+  switching                    5      12.9
+  vb_bias_block                5      8.8
+  vbloop (Miller fault)        5      8.7
+  vbloop                       5      8.6
+  twotone                      2      7.2
+  lo_buffer_block              5      5.4
+  six short benches            30     1.3
+  sum                                 275.6
+  ===========================  =====  =======
+
+  Each deck was cut short on that run's own waveforms at ss_cold and fs_cold, which
+  gives the figures of a shorter run to within its time steps. No cut holds its
+  figures:
+
+  - loft, 160 ns: ending at 120 ns the worst seed reads 7.04 and 7.69 mV against 5.80
+    and 6.63 mV, and at 100 ns 8.30 and 8.78 mV. Taking out a straight line or folding
+    the window onto the LO period leaves 0.4 to 0.8 mV of the gap at 120 ns, so the
+    feedthrough itself is still settling, not only the IF level.
+  - ripple, 500 ns: the window ending at 400 ns reads 39.29 and 38.37 dB against 39.44
+    and 38.42 dB, at 450 ns 39.62 and 38.47 dB. The figure still wanders by 0.2 dB at
+    ss_cold.
+  - conv, 240 ns: ending at 200 ns it reads 10.61 and 11.10 dB against 10.52 and
+    11.06 dB. The gain is still falling, by 0.09 dB at ss_cold in the last 40 ns, so
+    240 ns reads it slightly high and is kept.
+  - the transistor two-tone, 600 ns: 500 ns reads -4.05 and -4.22 dBm against -4.13
+    and -4.25 dBm (doc/twotone.rst).
+
+  The start-up deck was shortened from 1500 to 1300 ns before (above), and its 1000 ns
+  settle limit needs the rest. The model bench now runs the transistor two-tone at
+  ss_cold and fs_cold in place of the twotone bench's row, which adds about 4 minutes
+  a run there and again in the width fault's rerun. ci_time stays open with the table.
+
 Open rows
 ---------
 
@@ -687,8 +759,11 @@ lo_delay_slow          61.1 ps at ss_cold                           Input stage 
 lo_delay_supply        2.59 ps for 20 mV at ss_cold                 Split gate bias
 iip3_transistor        -4.13 dBm at ss_cold, -4.25 dBm at fs_cold,  IIP3 below the
                        transistor two-tone at -25 dBm a tone        specification at ss_cold,
-                       (`make twotone`; a CI row since)             Trials for the slow and
+                                                                    Trials for the slow and
                                                                     skew corners
+iip3_model             -4.27 dBm at fs_cold, -4.22 dBm at ss_cold,  Gate node linear in the
+                       -3.22 dBm at ss_hot, the model now within    model, and the entries of
+                       0.1 dB of the transistors                    iip3_transistor
 follower_gate_window   0.140 V stopped, 0.136 V running at fs_cold  Follower gate window,
                                                                     Overshoot and the fs_cold
                                                                     window

@@ -567,7 +567,7 @@ Third reading of the plan, for the slow and skew corners
 A reader given the specification, the revised plan and the landed netlists reworked the
 budgets by arithmetic (V1 to V8). The rows below take the cases that concern the gate
 switch, the LO path and VB, and the cases that the review's own runs raised. The
-intercept rows V4 and V5 are left for the model's rework. "Split" is `make split`
+intercept and CI-time rows V4 and V5 were worked with the model's rework. "Split" is `make split`
 (Design notes, "Supply split of the kicked pull-up"), "fs_cold run" is `signoff sim` of
 every bench at fs_cold on the extracted quad, and "trial table" is the table in the
 design notes' entry "Trials for the slow and skew corners", all on the commit after
@@ -621,6 +621,39 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
        T1c 5.76 dB at sf_hot). Trial 2 lost the gain at every fast-PMOS crossing (0.99,
        2.85 and 3.16 dB). Built (T1d with an 8 um IF capacitor), extracted, `make
        crossings` on commit 14cf148: 7.04, 8.47 and 7.20 dB. Closed.
+   * - V4
+     - serious
+     - The intercept rows were not well posed. The model's two-tone ran at -30 dBm a tone
+       and the transistors' at -25 dBm, the error was checked at tt and ss_cold only,
+       and a two-sided 1 dB window lets transistors at -4 dBm pass when the model reads
+       1 dB high.
+     - One stimulus for both (900 and 910 MHz, -25 dBm a tone, a 100 ns window), on the
+       3:1 slope shown by runs 6 dB lower. The model bench runs the transistor two-tone
+       at ss_cold and fs_cold and prints iip3_transistor_dbm and iip3_err_db; rows
+       iip3_transistor (at least -3 dBm) and iip3_model_error (at most +0.5 dB, at least
+       -1.5 dB) read them, and the twotone bench is a make target only.
+     - `make twotone` at -25 and -31 dBm (doc/twotone.rst); model bench sim at ss_cold,
+       fs_cold and tt (2026-12-26)
+     - Between the levels the transistors move by 0.06 to 0.11 dB and the model, made
+       nonlinear at its gate node, by 0.03 to 0.10 dB the other way. Its error is -0.09
+       dB at ss_cold and -0.02 dB at fs_cold at -25 dBm (met), and -0.21 and -0.23 dB at
+       -31 dBm. The transistors read -4.13 and -4.25 dBm (open as iip3_transistor), and
+       the specification's iip3_model row now misses with them.
+   * - V5
+     - serious
+     - A fifth corner and new two-tones against a CI budget already over: five corners
+       need about 4.9 hours of one core against 3.5, and the work orders disagreed (43
+       and 30 minutes).
+     - The budget is 3 hours of one core and 30 minutes on 8 cores. .ci/run prints each
+       bench's single-core time and the sum (benches/bench_times.py); one transistor
+       two-tone a corner feeds both intercept rows; shortened decks are compared with
+       the long run at ss_cold and fs_cold.
+     - .ci/run; the long runs of the clean-clone CI run of commit f520ac6, cut short
+     - That run's folders sum to 275.6 minutes of one core (loft 79.5, start-up 49.2,
+       the width fault's model benches 27.7, model 26.9, ripple 23.9). No deck could be
+       shortened: the loft deck's worst seed reads 1.24 and 1.06 mV high at 120 ns, the
+       ripple at 400 ns moves 0.15 dB at ss_cold, conv still falls 0.09 dB between 200
+       and 240 ns, and the two-tone 0.08 dB between 500 and 600 ns. Open as ci_time.
    * - V6
      - minor
      - A kick of fixed depth is bounded by the rating where VB is highest.

@@ -5,6 +5,14 @@
 // a cubic in the gate's and the drain's departures from their running values, with
 // coefficients that follow the waveform; the loads and the buffer bend as cubics.
 // Every parameter is read from files that the block simulations of one corner give.
+//
+// The gate node, for a deviation v from the running gate V0(t):
+//   node capacitance  C(V0 + v) = C(t) (1 + a1(t) v + a2(t) v^2), so its charge is
+//                     q = C(t) (v + a1 v^2 / 2 + a2 v^3 / 3),
+//   switches' current i(v) = g(t) v + s2(t) v^2 + s3(t) v^3, with g = rate * C,
+//   dq/dt = C_c drf/dt - i(v).
+// Each tick decays q at the linear rate and takes the rest of i(v) explicitly, with v of
+// the tick's start; v comes from q by two Newton steps on the charge relation.
 `timescale 1ps/1fs
 
 module ebemix_model #(
@@ -18,11 +26,12 @@ module ebemix_model #(
   output real  ifp, ifn
 );
 
-  localparam int COLUMNS = 15;
+  localparam int COLUMNS = 19;
   // column 0 holds the running gate waveform itself, which the equations below never need
   localparam int SHARE = 1, RATE = 2, CAPACITANCE = 3;
   localparam int G1 = 4, G2 = 5, G3 = 6, GDS = 7, GDS2 = 8, GDS3 = 9, G1D = 10, G1DD = 11,
-                 G2D = 12, SUPPLY = 13, RATE_SUPPLY = 14;
+                 G2D = 12, SUPPLY = 13, RATE_SUPPLY = 14, CAP1 = 15, CAP2 = 16, SWITCH2 = 17,
+                 SWITCH3 = 18;
 
   // per-device tables over one LO period, and the LO feedthrough at the IF nodes
   real table_value [0:4*COLUMNS*PHASES-1];
@@ -50,6 +59,17 @@ module ebemix_model #(
     next = (index + 1) % PHASES;
     lookup = (1.0 - fraction) * table_value[(device * COLUMNS + column) * PHASES + index]
              + fraction * table_value[(device * COLUMNS + column) * PHASES + next];
+  endfunction
+
+  // v from the charge relation v + a1 v^2 / 2 + a2 v^3 / 3 = q / C, two Newton steps from
+  // the linear answer
+  function automatic real node_voltage(input real linear, input real a1, input real a2);
+    real v;
+    v = linear;
+    repeat (2)
+      v = v - (v + a1 * v * v / 2.0 + a2 * v * v * v / 3.0 - linear)
+              / (1.0 + a1 * v + a2 * v * v);
+    node_voltage = v;
   endfunction
 
   function automatic real decay(input real rate);
@@ -121,6 +141,7 @@ module ebemix_model #(
 
   always @(posedge clock) begin : step
     real time_s, supply, supply_slope, vb_dev, phase, rf, rate, gate_dev, drain_dev;
+    real node_cap, slope1, slope2, linear_v, node_v;
     real current [0:3];
     real side_p, side_n, drain_p, drain_n, common_drive, differential_drive, settle, buffer_in;
     int device;
@@ -139,13 +160,22 @@ module ebemix_model #(
     drain_n = common_dev - differential_dev / 2;
 
     for (device = 0; device < 4; device++) begin
-      // gate node: C(t) v = q, dq/dt = C_c drf/dt - g(t) v
+      // gate node: q = C (v + a1 v^2 / 2 + a2 v^3 / 3), dq/dt = C_c drf/dt - i(v)
       rf = (device == 0 || device == 2) ? rfp : rfn;
       rate = lookup(device, RATE, phase) + lookup(device, RATE_SUPPLY, phase) * supply;
+      if (rate < 0.0) rate = 0.0;
+      node_cap = lookup(device, CAPACITANCE, phase);
+      slope1 = lookup(device, CAP1, phase);
+      slope2 = lookup(device, CAP2, phase);
+      linear_v = gate_charge[device] / node_cap;
+      node_v = node_voltage(linear_v, slope1, slope2);
       gate_charge[device] = (gate_charge[device] + coupling_cap[device] * (rf - rf_last[device]))
-                            * decay(rate > 0.0 ? rate : 0.0);
+                            * decay(rate)
+                            - STEP * (rate * node_cap * (node_v - linear_v)
+                                      + lookup(device, SWITCH2, phase) * node_v * node_v
+                                      + lookup(device, SWITCH3, phase) * node_v * node_v * node_v);
       rf_last[device] = rf;
-      gate_dev = gate_charge[device] / lookup(device, CAPACITANCE, phase)
+      gate_dev = node_voltage(gate_charge[device] / node_cap, slope1, slope2)
                  + lookup(device, SHARE, phase) * vb_dev + lookup(device, SUPPLY, phase) * supply;
 
       // drain current's departure from its running value

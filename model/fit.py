@@ -15,7 +15,13 @@ TRANSCONDUCTORS = 4
 LO_PHASE = ("a", "a", "b", "b")
 DRAIN_SIDE = ("p", "n", "n", "p")
 TABLE_COLUMNS = ("gate", "share", "rate", "capacitance", "g1", "g2", "g3", "gds", "gds2", "gds3",
-                 "g1d", "g1dd", "g2d", "supply", "rate_supply")
+                 "g1d", "g1dd", "g2d", "supply", "rate_supply", "cap1", "cap2", "switch2",
+                 "switch3")
+# the gate node's sweep: VB from 0 to 0.8 V in 10 mV, its slopes read over +-50 mV, and
+# the switches' current read over +-60 mV of gate deviation
+GATE_SWEEP = tuple(round(0.01 * step, 2) for step in range(81))
+GATE_HALF_WIDTH = 0.05
+SWITCH_SPAN = 0.06
 SUPPLY_STEP = 0.02
 # the running block's steady window, its supply step, and the window after the step
 RUNNING_WINDOW = (190e-9, 200e-9)
@@ -170,6 +176,78 @@ def sweep_grid(data, inner_count):
     inner = data[:inner_count, 0]
     values = data[:, 1].reshape(rows // inner_count, inner_count)
     return inner, values
+
+
+def gate_capacitance(path, coupling_caps, omega):
+    """Each gate node's capacitance against its voltage, from the gate node block sweep.
+
+    The sweep writes, per phase and VB, the ratio of each on-gate to its RF pin; with the
+    switches carrying no current the gate sits at VB, and for C_t dv/dt = C_c dv_rf/dt -
+    g v the ratio is k jw / (jw + r) with k = C_c / C_t (gate_coupling), so C_t(VB) =
+    C_c / k. Returns per transconductor (gate voltages, capacitances).
+    """
+    if not os.path.isfile(path):
+        raise FitError(f"{path}: no such file")
+    rows = {"0": [], "1": []}
+    for line in open(path):
+        words = line.replace('"', " ").split()
+        if not words or words[0].startswith("*"):
+            continue
+        if len(words) != 6 or words[0] not in rows:
+            raise FitError(f"{path}: unparsed line {line.strip()!r}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise FitError(f"{path}: unparsed line {line.strip()!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise FitError(f"{path}: a value that is not a number in {line.strip()!r}")
+        rows[words[0]].append(values)
+    curves = {}
+    for phase, devices in (("0", (0, 1)), ("1", (2, 3))):
+        data = np.array(rows[phase])
+        if data.shape[0] < 2 * GATE_HALF_WIDTH / 0.01 + 3:
+            raise FitError(f"{path}: phase {phase} holds {data.shape[0]} points, too few")
+        if np.any(np.diff(data[:, 0]) <= 0):
+            raise FitError(f"{path}: phase {phase}'s VB does not increase")
+        for column, device in zip((1, 3), devices):
+            ratios = data[:, column] + 1j * data[:, column + 1]
+            ratios_k = [gate_coupling(ratio, omega)[0] for ratio in ratios]
+            curves[device] = (data[:, 0], coupling_caps[device] / np.array(ratios_k))
+    return curves
+
+
+def capacitance_slopes(voltages, capacitances, gate):
+    """Relative slopes of a node's capacitance at each point of a gate waveform.
+
+    With C(V0 + v) = C(V0) (1 + a1 v + a2 v^2), returns a1 = C'/C and a2 = C''/(2 C) at
+    each V0 of gate, each read by a local cubic over +-GATE_HALF_WIDTH of the sweep; the
+    waveform is held inside the sweep's range less that width.
+    """
+    inner = voltages[(voltages >= voltages[0] + GATE_HALF_WIDTH - 1e-9)
+                     & (voltages <= voltages[-1] - GATE_HALF_WIDTH + 1e-9)]
+    coefficients = taylor(voltages, capacitances, inner, GATE_HALF_WIDTH, 3)
+    level = np.clip(gate, inner[0], inner[-1])
+    value = np.interp(level, inner, coefficients[:, 0])
+    if np.any(value <= 0):
+        raise FitError("the gate node's capacitance is not positive")
+    return (np.interp(level, inner, coefficients[:, 1]) / value,
+            np.interp(level, inner, coefficients[:, 2]) / value)
+
+
+def switch_terms(conductance, gate, span=SWITCH_SPAN, points=13):
+    """Second- and third-order terms of the switches' current in the gate's deviation.
+
+    conductance(v) gives the switches' conductance at each phase for a deviation v of
+    the gate from its running waveform; a quadratic G0 + G1 v + G2 v^2 fitted over +-span
+    integrates to a current G0 v + G1 v^2 / 2 + G2 v^3 / 3, so the terms are G1 / 2 and
+    G2 / 3, per phase.
+    """
+    offsets = np.linspace(-span, span, points)
+    values = np.array([conductance(offset) for offset in offsets])
+    if values.shape != (points, len(gate)) or not np.all(np.isfinite(values)):
+        raise FitError("the switches' conductance is not a number along the gate")
+    fits = np.polynomial.polynomial.polyfit(offsets, values, 2)
+    return fits[1] / 2, fits[2] / 3
 
 
 def switch_conductance(path, inner_count, outer_start, outer_step, sign):
@@ -374,6 +452,19 @@ def parameters(folder, vdd):
         terms = along(grid, coefficients, levels, gate, drain)
         for name in ("g1", "g2", "g3", "gds", "gds2", "gds3", "g1d", "g1dd", "g2d"):
             tables[name][index] = terms[name]
+
+    # the gate node's nonlinear parts: its capacitance's slopes against the gate voltage,
+    # from the gate node sweep of the drawn quad, and the switches' current beyond its
+    # linear term, from the switch copies, along each running gate
+    curves = gate_capacitance(os.path.join(folder, "gate_node.txt"),
+                              [scalars[f"coupling_cap_{index + 1}"]
+                               for index in range(TRANSCONDUCTORS)], omega_rf)
+    for index in range(TRANSCONDUCTORS):
+        gate = running[f"g{index + 1}"]
+        tables["cap1"][index], tables["cap2"][index] = capacitance_slopes(*curves[index], gate)
+        waves = (running["vb"], running[f"k{index + 1}"], running["lo" + LO_PHASE[index]])
+        tables["switch2"][index], tables["switch3"][index] = switch_terms(
+            lambda offset, waves=waves, gate=gate: switch(*waves, gate + offset), gate)
 
     # IF nodes, buffer and supply paths
     common_g, common_c = admittance(complex(*result(ac, "if_common", 2)), omega_if)

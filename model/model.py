@@ -4,7 +4,10 @@
 The blocks are simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the model's
 parameters are fitted from them, the SystemVerilog model runs in Icarus for its
 conversion gain and a two-tone test, and a fresh transistor run of the whole mixer
-gives the conversion gain that the model is held to. Any failed step exits non-zero.
+gives the conversion gain that the model is held to. At the corners of the intercept
+rows (TRANSISTOR_TWO_TONE_CORNERS) a transistor two-tone with the model's tones, level
+and window gives the intercept that the model's is held to. Any failed step exits
+non-zero.
 """
 import math
 import os
@@ -26,8 +29,12 @@ import twotone  # noqa: E402
 # model runs: a 20 ns settle, then whole 10 ns periods of every tone
 SETTLE_PS = 20000
 CG_WINDOW_PS = 40000
-TWO_TONE_WINDOW_PS = 100000
-TWO_TONE_DBM = -30.0
+# both two-tones: 900 and 910 MHz, -25 dBm a tone, the last 100 ns of the run
+TWO_TONE_WINDOW_PS = int(round(twotone.WINDOW_S * 1e12))
+TWO_TONE_EMF = twotone.TONE_EMF_V
+TRANSISTOR_TWO_TONE_CORNERS = ("ss_cold", "fs_cold")
+# VB settles from its operating point and leaks into the product bins for about 400 ns
+TRANSISTOR_TWO_TONE_STOP = "600n"
 SIDEBAND_WINDOW_PS = 100000
 SUPPLY_TONE_V = 0.02
 CG_EMF = 4.472e-3
@@ -44,7 +51,8 @@ class ModelError(Exception):
 def environment():
     try:
         return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+                os.environ["SIGNOFF_CORNER"])
     except (KeyError, ValueError) as error:
         raise ModelError(f"signoff's environment is incomplete: {error}") from None
 
@@ -95,6 +103,17 @@ def block_decks(folder, header, netlist, vdd):
                     VD_STEP=f"{step:.6f}", LOAD_LOW=f"{centre - LOAD_SPAN:.6f}",
                     LOAD_HIGH=f"{centre + LOAD_SPAN:.6f}"))
     simulate(folder, "blocks_dc")
+    # the gate node's sweep, with the pull-ups' gates at the running kick level of their
+    # on halves (the phases where the gate is more than half way to VB)
+    share = np.clip(np.array([running[f"g{index}"] for index in range(1, 5)])
+                    / np.mean(running["vb"]), 0, 1)
+    kicks = np.array([running[f"k{index}"] for index in range(1, 5)])
+    if not np.any(share > 0.5):
+        raise ModelError("no gate reaches half way to VB in the running block")
+    write_deck(folder, "model/gate_node.sp", "gate_node",
+               dict(common, CENTRE=f"{centre:.6f}", KICK=f"{float(np.mean(kicks[share > 0.5])):.6f}",
+                    VB_LIST=" ".join(f"{level:.2f}" for level in fit.GATE_SWEEP)))
+    simulate(folder, "gate_node")
     write_deck(folder, "model/switches.sp", "switches", common)
     simulate(folder, "switches")
     write_deck(folder, "model/blocks_ac.sp", "blocks_ac", common)
@@ -137,11 +156,10 @@ def model_gain(folder, name="model_cg", tables="model_tables.txt"):
                            / abs(measure.tone(grid, pins, measure.RF_HZ)))
 
 
-def model_intercept(folder):
-    emf = 10 ** ((TWO_TONE_DBM - twotone.available_dbm(1.0)) / 20)
+def model_intercept(folder, emf=TWO_TONE_EMF):
     time, output, _ = run_model(folder, "model_twotone", emf, emf, TWO_TONE_WINDOW_PS)
     return twotone.intercept(time - time[0], output, twotone.IF_LOW_HZ, twotone.IF_HIGH_HZ,
-                             TWO_TONE_DBM)
+                             twotone.available_dbm(emf))
 
 
 def model_sidebands(folder):
@@ -167,9 +185,35 @@ def transistor_gain(folder, header, netlist):
     return measure.conversion_gain(os.path.join(folder, "conv.dat"))["cg_db"]
 
 
+def transistor_intercept(folder, header, netlist, emf=TWO_TONE_EMF):
+    """The whole mixer's two-tone on transistors, as benches/twotone.sp runs it."""
+    lines = [
+        "Ebemix two-tone intercept, a fresh run for the model's intercept",
+        f".include {header}", f".include {netlist}",
+        f".include {ROOT}/cells/core.sp", f".include {ROOT}/cells/ebemix.sp",
+        f".include {ROOT}/benches/stimulus.sp",
+        "VDD VDD 0 {vdd}",
+        "* both EMFs as node voltages, to check that the level set below is the one run",
+        "VEMF EMF 0 {rf_emf}", "VEMF2 EMF2 0 {rf2_emf}",
+        ".save v(IFP) v(IFN) v(EMF) v(EMF2)",
+        ".control", "set num_threads=1",
+        f"alterparam rf_emf = {emf:.6g}", f"alterparam rf2_emf = {emf:.6g}", "reset",
+        f"tran 1p {TRANSISTOR_TWO_TONE_STOP} 0 10p",
+        "wrdata twotone.dat v(IFP) v(IFN)",
+        "let emf = v(EMF)[0]", "let emf2 = v(EMF2)[0]",
+        "echo $&emf $&emf2 > twotone_emf.txt", ".endc", ".end"]
+    with open(os.path.join(folder, "twotone.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    simulate(folder, "twotone")
+    levels = measure.read_values(os.path.join(folder, "twotone_emf.txt"), 2)
+    if any(abs(level - emf) > 1e-9 for level in levels):
+        raise ModelError(f"the transistor two-tone ran at {levels} V, not {emf} V a tone")
+    return twotone.analyse_wave(os.path.join(folder, "twotone.dat"), emf)
+
+
 def main():
     try:
-        folder, header, netlist, vdd = environment()
+        folder, header, netlist, vdd, corner = environment()
         block_decks(folder, header, netlist, vdd)
         scalars, tables, feedthrough = fit.parameters(folder, vdd)
         fit.write(folder, scalars, tables, feedthrough)
@@ -177,13 +221,15 @@ def main():
 
         # the same model with the gate nodes never pinned by their switches, so the gate
         # carries k_c v_rf throughout and holds no RF sample
-        tables["rate"][:] = 0.0
-        tables["rate_supply"][:] = 0.0
+        for name in ("rate", "rate_supply", "switch2", "switch3"):
+            tables[name][:] = 0.0
         fit.write(folder, scalars, tables, feedthrough, "model_tables_unpinned.txt")
         unpinned = model_gain(folder, "model_cg_unpinned", "model_tables_unpinned.txt")
         linearity = model_intercept(folder)
         sidebands = model_sidebands(folder)
         reference = transistor_gain(folder, header, netlist)
+        transistors = (transistor_intercept(folder, header, netlist)
+                       if corner in TRANSISTOR_TWO_TONE_CORNERS else None)
     except (ModelError, fit.FitError, measure.MeasureError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
@@ -193,6 +239,11 @@ def main():
                "im3_low_dbc": linearity["im3_low_dbc"], "im3_high_dbc": linearity["im3_high_dbc"],
                "sideband_rej_db": sidebands["sideband_rej_db"], "am_rej_db": sidebands["am_rej_db"],
                "pm_rej_db": sidebands["pm_rej_db"]}
+    if transistors is not None:
+        figures.update({"iip3_transistor_dbm": transistors["iip3_dbm"],
+                        "iip3_err_db": linearity["iip3_dbm"] - transistors["iip3_dbm"],
+                        "im3_transistor_low_dbc": transistors["im3_low_dbc"],
+                        "im3_transistor_high_dbc": transistors["im3_high_dbc"]})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

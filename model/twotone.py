@@ -24,6 +24,9 @@ import measure  # noqa: E402
 IF_LOW_HZ = 100e6
 IF_HIGH_HZ = 110e6
 WINDOW_S = 100e-9
+# the level a tone of the intercept rows, in the model bench and in benches/twotone.sp's
+# row runs: EMF 25.15 mV a half, -25.0 dBm available
+TONE_EMF_V = 25.15e-3
 STEP_S = 1e-12
 SOURCE_OHM = 100.0
 # an amplitude at or below this fraction of the signal's peak counts as zero: the
@@ -148,7 +151,11 @@ def last_window(time, signal, length=WINDOW_S, step=STEP_S):
 
 
 def analyse(wave_path, emf_path):
-    emf = read_emf(emf_path)
+    return analyse_wave(wave_path, read_emf(emf_path))
+
+
+def analyse_wave(wave_path, emf):
+    """Intercept figures of a two-tone wave file at a known EMF per half."""
     time, difference = load_wave(wave_path)
     grid, difference = last_window(time, difference)
     tone_dbm = available_dbm(emf)

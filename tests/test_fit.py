@@ -157,3 +157,95 @@ def test_edge_shift_needs_one_crossing_each_way():
     flat = np.full(fit.PHASES, 0.2)
     with pytest.raises(fit.FitError):
         fit.edge_shift(flat, lo_wave(0.0, 1.22), 1.2)
+
+
+# the gate node's nonlinear parts
+
+OMEGA_RF = 2 * math.pi * 900e6
+
+
+def gate_node_file(path, capacitance, coupling=(4e-13, 3e-13, 4.2e-13, 3.8e-13), rate=1e9,
+                   swap=False):
+    """A gate node sweep's file for node capacitances C(V) of each device, and the caps."""
+    lines = ["* gate node: phase, VB, then real and imaginary ratio of each on-gate to its pin"]
+    for phase, devices in (("0", (0, 1)), ("1", (2, 3))):
+        for level in fit.GATE_SWEEP:
+            words = [phase, f"{level:.2f}"]
+            for device in devices:
+                ratio = (coupling[device] / capacitance(device, level) * 1j * OMEGA_RF
+                         / (1j * OMEGA_RF + rate))
+                words += [f"{ratio.real:.12g}", f"{ratio.imag:.12g}"]
+            lines.append('"' + " ".join(words) + '"')
+    if swap:
+        lines[1], lines[2] = lines[2], lines[1]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path), list(coupling)
+
+
+def test_gate_capacitance_recovers_each_node(tmp_path):
+    def capacitance(device, level):
+        return (5e-13 + 0.1e-13 * device) * (1 + 0.1 * level + 0.2 * level ** 2)
+    path, coupling = gate_node_file(tmp_path / "gate_node.txt", capacitance)
+    curves = fit.gate_capacitance(path, coupling, OMEGA_RF)
+    for device in range(4):
+        levels, values = curves[device]
+        want = [capacitance(device, level) for level in levels]
+        assert np.allclose(values, want, rtol=1e-9)
+
+
+def test_capacitance_slopes_of_a_quadratic_in_both_signs():
+    levels = np.array(fit.GATE_SWEEP)
+    gate = np.array([0.2, 0.45, 0.6])
+    for a1, a2 in ((0.4, 1.5), (-0.4, -1.5)):
+        centre = 0.45
+        values = 5e-13 * (1 + a1 * (levels - centre) + a2 * (levels - centre) ** 2)
+        got1, got2 = fit.capacitance_slopes(levels, values, gate)
+        value = 1 + a1 * (gate - centre) + a2 * (gate - centre) ** 2
+        assert np.allclose(got1, (a1 + 2 * a2 * (gate - centre)) / value, rtol=1e-6)
+        assert np.allclose(got2, a2 / value, rtol=1e-6)
+
+
+def test_capacitance_slopes_hold_the_gate_inside_the_sweep():
+    levels = np.array(fit.GATE_SWEEP)
+    values = 5e-13 * (1 + 0.5 * levels)
+    got1, _ = fit.capacitance_slopes(levels, values, np.array([-0.3, 2.0]))
+    ends = np.array([levels[0] + fit.GATE_HALF_WIDTH, levels[-1] - fit.GATE_HALF_WIDTH])
+    assert np.allclose(got1, 0.5 / (1 + 0.5 * ends), rtol=1e-6)
+
+
+def test_gate_capacitance_rejects_garbled_short_and_unordered_files(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.gate_capacitance(str(tmp_path / "absent.txt"), [1e-13] * 4, OMEGA_RF)
+    path, coupling = gate_node_file(tmp_path / "swapped.txt", lambda device, level: 5e-13,
+                                    swap=True)
+    with pytest.raises(fit.FitError):
+        fit.gate_capacitance(path, coupling, OMEGA_RF)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text('"0 0.10 0.7 x 0.7 0.1"\n')
+    with pytest.raises(fit.FitError):
+        fit.gate_capacitance(str(garbled), coupling, OMEGA_RF)
+    short = tmp_path / "short.txt"
+    short.write_text('"0 0.10 0.7 0.1 0.7 0.1"\n"1 0.10 0.7 0.1 0.7 0.1"\n')
+    with pytest.raises(fit.FitError):
+        fit.gate_capacitance(str(short), coupling, OMEGA_RF)
+    unknown = tmp_path / "unknown.txt"
+    unknown.write_text('"2 0.10 0.7 0.1 0.7 0.1"\n')
+    with pytest.raises(fit.FitError):
+        fit.gate_capacitance(str(unknown), coupling, OMEGA_RF)
+
+
+def test_switch_terms_of_a_quadratic_conductance_in_both_signs():
+    gate = np.linspace(0, 0.5, 7)
+    for g1, g2 in ((2e-2, 3e-1), (-2e-2, -3e-1)):
+        def conductance(offset):
+            return 5e-3 + g1 * (gate + offset) + g2 * (gate + offset) ** 2
+        second, third = fit.switch_terms(conductance, gate)
+        # the current's terms about each gate: (g1 + 2 g2 V0) v^2 / 2 and g2 v^3 / 3
+        assert np.allclose(second, (g1 + 2 * g2 * gate) / 2, rtol=1e-9)
+        assert np.allclose(third, g2 / 3 + 0 * gate, rtol=1e-9)
+
+
+def test_switch_terms_reject_a_conductance_that_is_not_a_number():
+    gate = np.zeros(4)
+    with pytest.raises(fit.FitError):
+        fit.switch_terms(lambda offset: np.full(4, np.nan), gate)

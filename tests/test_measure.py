@@ -424,3 +424,261 @@ def test_supply_shifts_need_a_kick_below_vss(tmp_path):
         measure.supply_shifts(good, flat)
     with pytest.raises(measure.MeasureError):
         measure.supply_shifts(good, str(tmp_path / "absent.dat"))
+
+
+MOS_A = "n.xcore.xq.x4.nsg13_lv_pmos"
+MOS_B = "n.xcore.xq.x17.nsg13_lv_nmos"
+POLY = "n.xbias.xloop.xrd1.nr1"
+SOURCE = "rrfp"
+
+TOP_NETLIST = """\
+* top level and core
+XBIAS VDD 0 VB vb_bias
+XCORE VDD 0 VB core
+RRFP RFPS RFP 50
+.subckt core VDD VSS VB
+XQ VDD VSS VB quad
+.ends core
+"""
+
+QUAD = """\
+X4 G1 K1 VB VB sg13_lv_pmos w=4u l=0.13u
+X17 IFPC G1 VSS VSS sg13_lv_nmos w=4.75u l=0.26u
+""" + "".join(f"X{20 + index} D{index} G VSS VSS sg13_lv_nmos w=2u l=0.13u\n" for index in range(6))
+
+# four fingers of one pull-up, drain and source either way round, beside look-alikes
+# with another model, gate or bulk, and two fingers of a transconductor
+FINGERS = """\
+X30 G4 K4 VB VB sg13_lv_pmos ad=0.76p pd=4.38u
++ w=4u l=0.13u
+X31 VB K4 G4 VB sg13_lv_pmos w=4u l=0.13u
+X32 G4 K4 VB VB sg13_lv_pmos w=4u l=0.13u
+X33 VB K4 G4 VB sg13_lv_pmos w=4u l=0.13u
+X34 G4 K4 VB VB sg13_lv_nmos w=4u l=0.13u
+X35 G4 K3 VB VB sg13_lv_pmos w=4u l=0.13u
+X36 G4 K4 VB VDD sg13_lv_pmos w=4u l=0.13u
+X40 IFNC G3 VSS VSS sg13_lv_nmos w=4.75u l=0.26u
+X41 VSS G3 IFNC VSS sg13_lv_nmos w=4.75u l=0.26u
+X0 VDD N1 VSS rppd l=7.5u w=2u b=0
+Cw1 N1 VB 6.1e-17
+Rfloat0 N1 0 1e15
+"""
+HOLD = [f"n.xcore.xq.x{index}.nsg13_lv_pmos" for index in (30, 31, 32, 33)]
+PAIR = ["n.xcore.xq.x40.nsg13_lv_nmos", "n.xcore.xq.x41.nsg13_lv_nmos"]
+LOOKALIKES = [f"n.xcore.xq.x{index}.nsg13_{kind}" for index, kind
+              in ((34, "lv_nmos"), (35, "lv_pmos"), (36, "lv_pmos"))]
+HOLD_GROUP = "xcore.xq sg13_lv_pmos d=g4 g=k4 s=vb (4 fingers)"
+PAIR_GROUP = "xcore.xq sg13_lv_nmos d=ifnc g=g3 s=vss (2 fingers)"
+
+
+def netlists(tmp_path, quad=QUAD):
+    # the run's cell netlist, then the core and top level around it
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* quad, extracted\n.subckt quad VDD VSS VB\n" + quad + ".ends quad\n\n"
+                     ".subckt vb_bias VDD VSS VB\nXLOOP VDD VSS VB vb_bias_open\n.ends vb_bias\n"
+                     ".subckt vb_bias_open VDD VSS VB\nXRD1 TAIL S1 VSS rppd w=0.5u l=30u b=0\n"
+                     ".ends vb_bias_open\n")
+    top = tmp_path / "top.sp"
+    top.write_text(TOP_NETLIST)
+    return [str(cells), str(top)]
+
+
+def noise_file(path, powers, total_scale=1.0, extra=""):
+    # a print-all listing in V/sqrt(Hz): each device, then its generators, which share
+    # its power between them, some under one name twice as the PSP devices print them
+    lines = ["frequency = 1.0000000000e+08", "inoise_spectrum = 2.2890857663e-08"]
+    for instance, power in powers.items():
+        lines.append(f"onoise_{instance} = {math.sqrt(power):.10e}")
+        if instance.endswith("nr1"):
+            parts = {"_body 1/f noise": 0.0, "_body thermal noise": 0.6 * power,
+                     "_end 1 resistance thermal noise": 0.4 * power}
+        elif "nsg13" in instance:
+            parts = {"_flicker": 0.0, "_flicker ": 0.25 * power, "_idid": 0.75 * power}
+        else:
+            parts = {"_1overf": 0.0, "_thermal": power}
+        for suffix, part in parts.items():
+            lines.append(f"onoise_{instance}{suffix.rstrip()} = {math.sqrt(part):.10e}")
+    total = total_scale * sum(powers.values())
+    lines.append(f"onoise_spectrum = {math.sqrt(total):.10e}")
+    path.write_text("\n".join(lines) + "\n" + extra + "\n")
+    return str(path)
+
+
+def noise_pair(tmp_path, state_a, state_b, **options):
+    return (noise_file(tmp_path / "noise_a.txt", state_a, **options),
+            noise_file(tmp_path / "noise_b.txt", state_b))
+
+
+def test_noise_contributors_known_answer(tmp_path):
+    # summed over the states: MOS_A 3.5, MOS_B 3.0, SOURCE 2.0, POLY 0.5, of 9
+    paths = noise_pair(tmp_path,
+                       {SOURCE: 1e-16, MOS_A: 3e-16, MOS_B: 0.5e-16, POLY: 0.25e-16},
+                       {SOURCE: 1e-16, MOS_A: 0.5e-16, MOS_B: 2.5e-16, POLY: 0.25e-16})
+    ranked = measure.noise_contributors(paths, netlists(tmp_path))
+    assert [instance for instance, _ in ranked] == [MOS_A, MOS_B, SOURCE, POLY]
+    assert [share for _, share in ranked] == pytest.approx([38.889, 33.333, 22.222, 5.556],
+                                                           abs=0.01)
+    figures = measure.noise_top(*paths, *netlists(tmp_path))
+    assert figures == pytest.approx({"noise_top1_pct": 38.889, "noise_top2_pct": 33.333,
+                                     "noise_top3_pct": 22.222}, abs=0.01)
+
+
+@pytest.mark.parametrize("descending", [False, True])
+@pytest.mark.parametrize("swap", [False, True])
+def test_noise_contributors_pick_the_largest(tmp_path, descending, swap):
+    names = [f"n.xcore.xq.x{20 + index}.nsg13_lv_nmos" for index in range(6)]
+    weights = [0.5, 4.0, 1.0, 8.0, 2.0, 16.0]
+    state_a = {name: weight * 1e-17 for name, weight in zip(names, weights)}
+    state_b = {name: 1e-18 for name in names}
+    if descending:
+        state_a = dict(sorted(state_a.items(), key=lambda item: -item[1]))
+    if swap:
+        state_a, state_b = state_b, state_a
+    ranked = measure.noise_contributors(noise_pair(tmp_path, state_a, state_b),
+                                        netlists(tmp_path))
+    assert [instance for instance, _ in ranked[:3]] == [names[5], names[3], names[1]]
+    total = sum(weights) + 0.1 * len(names)
+    assert ranked[0][1] == pytest.approx(100 * 16.1 / total, rel=1e-6)
+    assert ranked[2][1] == pytest.approx(100 * 4.1 / total, rel=1e-6)
+
+
+def test_noise_contributors_accept_a_total_within_one_percent(tmp_path):
+    powers = {SOURCE: 1e-16, MOS_A: 2e-16, MOS_B: 3e-16}
+    paths = noise_pair(tmp_path, powers, powers, total_scale=1.008)
+    assert measure.noise_contributors(paths, netlists(tmp_path))[0][0] == MOS_B
+
+
+@pytest.mark.parametrize("fault", ["absent", "garbled", "word", "nan", "no_total",
+                                   "short_sum", "other_devices", "twice"])
+def test_noise_contributors_fail_on_bad_input(tmp_path, fault):
+    powers = {SOURCE: 1e-16, MOS_A: 2e-16, MOS_B: 3e-16, POLY: 0.5e-16}
+    path_a, path_b = noise_pair(tmp_path, powers, powers)
+    text = open(path_a).read()
+    if fault == "absent":
+        os.remove(path_a)
+    elif fault == "garbled":
+        open(path_a, "w").write(text + "Error: no such vector\n")
+    elif fault == "word":
+        open(path_a, "w").write(text.replace(f"onoise_{MOS_A} = ", f"onoise_{MOS_A} = x"))
+    elif fault == "nan":
+        open(path_a, "w").write(text + "onoise_rrfn = nan\n")
+    elif fault == "no_total":
+        open(path_a, "w").write(text.replace("onoise_spectrum", "out"))
+    elif fault == "short_sum":
+        noise_pair(tmp_path, powers, powers, total_scale=1.05)
+    elif fault == "other_devices":
+        noise_file(tmp_path / "noise_b.txt", {SOURCE: 1e-16, MOS_A: 5e-16, POLY: 0.5e-16})
+    elif fault == "twice":
+        open(path_a, "w").write(text + f"onoise_{SOURCE} = 1e-08\n")
+    with pytest.raises(measure.MeasureError):
+        measure.noise_contributors((path_a, path_b), netlists(tmp_path))
+
+
+def finger_states(reverse):
+    # in units of 1e-17 V^2/Hz, summed over A and B: the pull-up 7.5, the pair 7.0,
+    # the look-alikes 4.0, 4.5 and 5.0, the poly resistor 1.0, Rfloat0 0.5, RRFP 1.5
+    state_a = dict(zip(HOLD + PAIR + LOOKALIKES, [1.0, 2.0, 1.5, 0.5, 3.0, 1.0, 3.5, 2.5, 1.0]))
+    state_b = dict(zip(HOLD + PAIR + LOOKALIKES, [0.5, 0.5, 1.0, 0.5, 0.5, 2.5, 0.5, 2.0, 4.0]))
+    for state in (state_a, state_b):
+        state.update({"n.xcore.xq.x0.nr1": 0.5, "r.xcore.xq.rfloat0": 0.25, SOURCE: 0.75})
+    if reverse:
+        state_a = dict(reversed(state_a.items()))
+    return ({name: 1e-17 * value for name, value in state_a.items()},
+            {name: 1e-17 * value for name, value in state_b.items()})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("swap", [False, True])
+def test_noise_contributors_group_the_fingers(tmp_path, reverse, swap):
+    state_a, state_b = finger_states(reverse)
+    if swap:
+        state_a, state_b = state_b, state_a
+    quad = FINGERS
+    if reverse:
+        # the first finger listed has its drain and source the other way round
+        quad = quad.replace("X30 G4 K4 VB VB", "X30 VB K4 G4 VB")
+    ranked = measure.noise_contributors(noise_pair(tmp_path, state_a, state_b),
+                                        netlists(tmp_path, quad))
+    assert [name for name, _ in ranked] == [
+        HOLD_GROUP, PAIR_GROUP, LOOKALIKES[2], LOOKALIKES[1], LOOKALIKES[0], SOURCE,
+        "n.xcore.xq.x0.nr1", "r.xcore.xq.rfloat0"]
+    assert [share for _, share in ranked] == pytest.approx(
+        [100 * power / 31.0 for power in (7.5, 7.0, 5.0, 4.5, 4.0, 1.5, 1.0, 0.5)], abs=1e-4)
+
+
+@pytest.mark.parametrize("fault", ["absent", "none", "no_core", "unknown", "unknown_top",
+                                   "inside_device", "unknown_element", "missing_finger",
+                                   "three_terminals", "word", "garbage", "no_ends",
+                                   "stray_ends", "twice"])
+def test_noise_contributors_need_a_netlist_that_names_every_device(tmp_path, fault):
+    state_a, state_b = finger_states(False)
+    quad = FINGERS
+    if fault == "unknown":
+        state_a["n.xcore.xq.x99.nsg13_lv_pmos"] = state_b["n.xcore.xq.x99.nsg13_lv_pmos"] = 1e-18
+    elif fault == "unknown_top":
+        state_a["n.xlo.xm1.nsg13_lv_pmos"] = state_b["n.xlo.xm1.nsg13_lv_pmos"] = 1e-18
+    elif fault == "inside_device":
+        state_a["n.xcore.xq.x0.x1.nr1"] = state_b["n.xcore.xq.x0.x1.nr1"] = 1e-18
+    elif fault == "unknown_element":
+        state_a["r.xcore.xq.rfloat1"] = state_b["r.xcore.xq.rfloat1"] = 1e-18
+    elif fault == "missing_finger":
+        quad += "X37 G4 K4 VB VB sg13_lv_pmos w=4u l=0.13u\n"
+    elif fault == "three_terminals":
+        quad = quad.replace("X32 G4 K4 VB VB", "X32 G4 K4 VB")
+    elif fault == "word":
+        quad = quad.replace("w=4u l=0.13u\nX34", "w=4u 4u l=0.13u\nX34")
+    elif fault == "garbage":
+        quad += "%% error: no such layer\n"
+    elif fault == "stray_ends":
+        quad += ".ends spare\n"
+    elif fault == "twice":
+        quad += "X31 VB K4 G4 VB sg13_lv_pmos w=4u l=0.13u\n"
+    paths = noise_pair(tmp_path, state_a, state_b)
+    files = netlists(tmp_path, quad)
+    if fault == "absent":
+        os.remove(files[0])
+    elif fault == "none":
+        files = []
+    elif fault == "no_core":
+        files = files[:1]
+    elif fault == "no_ends":
+        text = open(files[0]).read()
+        open(files[0], "w").write(text.replace(".ends vb_bias_open\n", ""))
+    with pytest.raises(measure.MeasureError):
+        measure.noise_contributors(paths, files)
+
+
+def test_noise_contributors_command_line(tmp_path):
+    powers = {SOURCE: 1e-16, MOS_A: 2e-16, MOS_B: 3e-16, POLY: 0.5e-16}
+    noise_pair(tmp_path, powers, powers)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    files = netlists(tmp_path)
+    run = subprocess.run([sys.executable, SCRIPT, "contributors", "noise_a.txt", "noise_b.txt",
+                          *files], env=env, capture_output=True, text=True)
+    assert run.returncode == 0
+    lines = run.stdout.splitlines()
+    assert lines[:3] == [f"noise contributor 1: {MOS_B}", f"noise contributor 2: {MOS_A}",
+                         f"noise contributor 3: {SOURCE}"]
+    assert all("=" not in line for line in lines[:3])
+    assert lines[3].startswith("noise_top1_pct = ")
+    assert float(lines[3].split("=")[1]) == pytest.approx(100 * 3 / 6.5, abs=0.01)
+    for arguments in (["noise_a.txt", "absent.txt", *files], ["noise_a.txt", "noise_b.txt"]):
+        run = subprocess.run([sys.executable, SCRIPT, "contributors", *arguments],
+                             env=env, capture_output=True, text=True)
+        assert run.returncode == 1 and run.stdout == ""
+    assert "netlist" in run.stderr
+
+
+def test_noise_contributors_command_line_names_the_groups(tmp_path):
+    noise_pair(tmp_path, *finger_states(False))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    run = subprocess.run([sys.executable, SCRIPT, "contributors", "noise_a.txt", "noise_b.txt",
+                          *netlists(tmp_path, FINGERS)], env=env, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert lines[:3] == [f"noise contributor 1: {HOLD_GROUP}",
+                         f"noise contributor 2: {PAIR_GROUP}",
+                         f"noise contributor 3: {LOOKALIKES[2]}"]
+    figures = dict(line.split(" = ") for line in lines[3:])
+    assert float(figures["noise_top1_pct"]) == pytest.approx(100 * 7.5 / 31, abs=1e-3)
+    assert float(figures["noise_top3_pct"]) == pytest.approx(100 * 5.0 / 31, abs=1e-3)

@@ -173,13 +173,16 @@ the supply. That is the PM and AM part of the sidebands that remain.
 
 model/ebemix.sv is a real-number SystemVerilog model of the mixer that Icarus runs with
 a 1 ps step, and model/ebemix_bench.sv drives it with one or two RF tones and an
-optional supply tone. It is linear periodically time-varying around the running
-circuit. Each gate node holds a charge q = C(t) v with
+optional supply tone. It is periodically time-varying around the running circuit, and
+nonlinear where the transistors are. Each gate node holds a charge q for a departure v
+from its running gate V0(t), with
 
-    dq/dt = C_c dv_rf/dt - g_sw(t) q / C(t)
+    q = C(t) (v + a1(t) v^2 / 2 + a2(t) v^3 / 3)
+    dq/dt = C_c dv_rf/dt - g_sw(t) v - s2(t) v^2 - s3(t) v^3
 
-where C_c is the RF coupling capacitor, C(t) the gate node's capacitance and g_sw(t) the
-conductance of the pull-up and pull-down along the running LO period. The gate's
+where C_c is the RF coupling capacitor, C(t) the gate node's capacitance and a1, a2 its
+relative slopes against the gate voltage, and g_sw(t), s2(t) and s3(t) the pull-up's and
+pull-down's current in the gate's departure, all along the running LO period. The gate's
 departure u from its running waveform, that RF charge plus the shares of VB's and VDD's
 ripple that reach it, drives the transconductor as
 
@@ -196,24 +199,28 @@ model/model.py is the command bench `model`. At each corner it simulates the blo
 through signoff's header and netlist, the drawn quad extracted: the running mixer with
 the RF at zero, whose VDD steps 20 mV up for its last 10 ns, the quad's DC transfer at
 nine drain levels and its loads' I-V, copies of the pull-up and pull-down over gate and
-drain, small-signal runs with the LO held in each state (RF pins to gates, the IF nodes,
-the buffer and VB against VDD), and the buffer under a two-tone. model/fit.py turns
-these into the model's parameters. The model then runs for its conversion gain (-40
-dBm), a two-tone at -30 dBm a tone (900 and 910 MHz, products at 90 and 120 MHz IF) and
-the 20 mV supply tone, and a fresh transistor run of the whole mixer gives the
-conversion gain that the model is compared with. No figure of the whole circuit is
-fitted into the model. model/twotone.py computes the
-intercept, referred to the 100 ohm source's available power per tone, for the model
-and for the transistor two-tone that `make twotone` records outside CI.
+drain, an AC sweep of the extracted quad over VB with one phase held on (the gate
+node's capacitance against the gate voltage, model/gate_node.sp), small-signal runs
+with the LO held in each state (RF pins to gates, the IF nodes, the buffer and VB
+against VDD), and the buffer under a two-tone. model/fit.py turns these into the
+model's parameters. The model then runs for its conversion gain (-40 dBm), a two-tone
+at -25 dBm a tone (900 and 910 MHz, products at 90 and 120 MHz IF, a 100 ns window) and
+the 20 mV supply tone. A fresh transistor run of the whole mixer gives the conversion
+gain that the model is compared with, and at ss_cold and fs_cold a transistor two-tone
+with the same tones, level and window gives the intercept (iip3_transistor_dbm) and
+the model's error against it (iip3_err_db). No figure of the whole circuit is fitted
+into the model. model/twotone.py computes the intercept, referred to the 100 ohm
+source's available power per tone, for both and for `make twotone`'s record.
 
 Beside its two rows the bench prints the model's sidebands for the ripple bench's tone
 and held_sample_db, the gain that the RF sample held at each pull-up release adds: the
 model run again with the switches' conductance set to zero, so that each gate carries
 its coupled RF throughout, loses that much gain. The model's gain agrees with the
-transistors at every corner, but its IIP3 reads 2.5 to 3.5 dB above the transistor
-two-tone (tt, ss_cold and fs_cold), and its sideband rejection, though it lies within
-0.6 dB of the ripple bench's at four corners (2.3 dB high at tt), splits into AM and PM
-parts unlike the transistors'; both are open (Design notes, Model).
+transistors at every corner, and its intercept lies within 0.1 dB of the transistor
+two-tone at ss_cold and fs_cold (and at tt, `make twotone`). Before its gate node was
+made nonlinear it read 2.5 to 3.5 dB high (Design notes, "Gate node linear in the
+model"). Its sideband rejection lies within 0.6 dB of the ripple bench's at four
+corners (2.3 dB high at tt) but splits into AM and PM parts unlike the transistors'.
 
 ## Set-up
 
@@ -233,6 +240,7 @@ that every failure stands in signoff/pending.
 | `make split` | the supply split at ss_cold and fs_cold, once outside CI (design notes) |
 | `make twotone` | the transistor two-tone at tt, ss_cold and fs_cold, once outside CI (doc/twotone.rst) |
 | `make plots` | the datasheet's plots and the runs they draw from (after `make twotone`) |
+| `make times` | each bench's single-core run time in the last sign-off run, and their sum (.ci/run prints it) |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -254,9 +262,9 @@ tones are harmonics of 100 MHz, so a window of whole 10 ns periods gives exact D
 | gainterms | benches/gainterms.sp | gain budget terms with the quad frozen, and the on gate node's hold x at 900 MHz |
 | switching | benches/switching.sp | switching term from the running gates, gate rise and fall, their shifts for 20 mV more VDD, and the core's device ratings |
 | quad | benches/quad.sp | RF to gate coupling of the drawn quad, its four gates' spread (signoff/quad.toml) |
-| model | model/model.py | the model's IIP3 and its conversion gain against a fresh transistor run, with the model's sidebands and the share of the gain that the held RF sample gives (see The model) |
+| model | model/model.py | the model's IIP3 and its conversion gain against a fresh transistor run, at ss_cold and fs_cold the transistor two-tone and the model's intercept error, with the model's sidebands and the share of the gain that the held RF sample gives (see The model) |
 | split | benches/split.sp | the ripple bench with one supply a block and the tone on the chosen ones; recorded by `make split`, no row |
-| twotone | benches/twotone.sp | transistor two-tone at 900 and 910 MHz, IIP3 over the last 100 ns of 600 ns; row iip3_transistor at ss_cold and fs_cold, and `make twotone` records two levels |
+| twotone | benches/twotone.sp | transistor two-tone at 900 and 910 MHz, IIP3 over the last 100 ns of 600 ns; no row, `make twotone` records two levels |
 | *_block | benches/blocks/*.sp | each block alone with its neighbours' loads |
 
 benches/ebemix.benches.toml lists the cells and benches, and both signoff/ebemix.toml
