@@ -76,10 +76,9 @@ Performance
 -----------
 
 Every figure in this section comes from ``.ci/run`` (``make test``, which runs
-``signoff run`` on each configuration) on a clean clone of commit 14cf148 ("Split deck:
-the 8 um IF pole capacitor of the built core", 2026-12-26), with an empty HOME, run on
-2026-12-26. Its figures equal, to the digits printed, those of the clean-clone run of
-commit 674b626 ("Gate switch built as the second cut ..."), the circuit's own commit,
+``signoff run`` on each configuration) on a clean clone of commit 96fcfe5 ("Model held
+to the transistors' intercept ...", 2026-12-26), with an empty HOME, run on 2026-12-26.
+The circuit is that of commit 674b626 ("Gate switch built as the second cut ..."),
 which later commits do not change. The whole-mixer testbenches simulate the quad from
 its extracted layout and the other blocks as schematics with estimated wire
 capacitance. signoff's table marks every figure of this configuration "on the
@@ -103,10 +102,6 @@ IF block       if_buffer_block: the IF buffer's schematic, with the core's IF no
 quad           quad: the extracted quad alone, with VB from an ideal 0.44 V source
 =============  =============================================================================
 
-signoff/quad.toml gained the fs_cold corner after that run; its fs_cold figure, the
-quad's coupling spread, is from ``signoff sim signoff/quad.toml quad --corner fs_cold``
-on the same circuit (2026-12-26).
-
 The specification's rows follow. LO feedthrough is the worst of 16 fixed mismatch seeds
 at each corner (sample 13 is the worst at four corners, sample 15 at ss_hot). Rows that
 are not met stand in the project's list of open items with their reasons.
@@ -127,10 +122,32 @@ DSB noise figure, dB (stretch)   at most 13    25.9   25.1    23.3     26.7     
 ===============================  ============  =====  ======  =======  =======  =======  ======  ====================
 
 The noise figure is an estimate from .noise with the quad frozen in each switch state
-and averaged, because ngspice has no periodic noise analysis. With the LO frozen, the
-pull-up of each on gate sits in its held state (its gate at REST), a channel on the gate
-node that the first cut's NMOS pass device did not have. The row is a stretch aim and
-gates nothing.
+and averaged, because ngspice has no periodic noise analysis. It counts the thermal and
+flicker noise of every device at the 100 MHz IF in both frozen states, and the source's
+noise at both sidebands, with the square-wave switch's pi^2/8 between them. It cannot
+count noise that the LO's harmonics fold down from 700 MHz, 1.5 GHz and above, the
+switches' noise while a gate is moving, or the LO buffer's jitter, and it holds each
+on-gate's pull-up in its held state for the whole half period (its gate at REST), a
+channel from VB onto the gate node. In the running circuit that pull-up is kicked hard
+on at each edge and then rests, so its share of the noise changes over the period in a
+way that the frozen estimate cannot follow. The noise bench names its three largest
+contributors, with the fingers of each extracted device added up, and all three are
+pull-ups of on-gates (table, from the CI run). The fourth pull-up follows at the same
+share, so the four carry 92 % of the output noise at tt and ss_cold, and the four
+transconductors about 1.5 % each (noise bench sims at tt and ss_cold on the same
+commit, 2026-12-26).
+
+=======  ==========  ===========================================================
+corner   NF, dB      largest three (share of the output noise)
+=======  ==========  ===========================================================
+tt       25.9        pull-up of g4 (23.0 %), pull-up of g1 (23.0 %), pull-up of g2 (23.0 %)
+ss_hot   25.1        pull-up of g4 (22.6 %), pull-up of g1 (22.5 %), pull-up of g2 (22.5 %)
+ss_cold  23.3        pull-up of g4 (23.1 %), pull-up of g1 (23.1 %), pull-up of g2 (23.1 %)
+ff_cold  26.7        pull-up of g4 (23.4 %), pull-up of g1 (23.4 %), pull-up of g2 (23.4 %)
+fs_cold  20.4        pull-up of g4 (22.4 %), pull-up of g1 (22.4 %), pull-up of g2 (22.3 %)
+=======  ==========  ===========================================================
+
+The row is a stretch aim and gates nothing.
 
 Three rows are judged on the real-number model (section Linearity and the model), whose
 parameters the model bench fits from block simulations at the same corner, quad
@@ -140,15 +157,15 @@ mixer in the same bench.
 ===============================  ============  =====  ======  =======  =======  =======  ======  ====================
 row                              limit         tt     ss_hot  ss_cold  ff_cold  fs_cold  source  status
 ===============================  ============  =====  ======  =======  =======  =======  ======  ====================
-input IIP3, dBm                  at least -3   2.03   1.05    -1.67    2.41     -1.03    model   met on the model
-input IIP3, dBm (stretch)        at least 3    2.03   1.05    -1.67    2.41     -1.03    model   not met, stretch
+input IIP3, dBm                  at least -3   -1.51  -3.22   -4.22    -2.04    -4.27    model   **not met**, pending
+input IIP3, dBm (stretch)        at least 3    -1.51  -3.22   -4.22    -2.04    -4.27    model   not met, stretch
 model against transistors, dB    at most 0.5   0.13   0.03    0.03     0.15     0.04     model   met
 ===============================  ============  =====  ======  =======  =======  =======  ======  ====================
 
-The model's IIP3 is optimistic. The transistor two-tone, outside CI, gives -1.51 dBm at
-tt, -4.13 dBm at ss_cold and -4.25 dBm at fs_cold at -25 dBm a tone (section Linearity
-and the model), so at ss_cold and fs_cold the circuit itself misses the specification's
--3 dBm although the row passes on the model.
+The model is held to the transistors' intercept at ss_cold and fs_cold by the project's
+rows below, and it reads them within 0.1 dB. The specification's IIP3 row therefore
+misses where the circuit does, by 0.2 dB at ss_hot and 1.2 and 1.3 dB at ss_cold and
+fs_cold (section Linearity and the model).
 
 The project adds its design rows, each guarding a case that the specification's
 rows alone would pass. The LO chain delay is judged at ss_cold only and the LO buffer's
@@ -157,8 +174,8 @@ power at tt only; the delay at the other corners is printed for the record.
 ===========================================  ==============  ======  ======  =======  =======  =======  ========  ===============================
 row                                          limit           tt      ss_hot  ss_cold  ff_cold  fs_cold  source    status
 ===========================================  ==============  ======  ======  =======  =======  =======  ========  ===============================
-VB at start-up end against steady state, %   at most 1       0.026   0.116   0.038    0.004    0.013    mixer     met
-IF at start-up end against steady state, dB  at most 1       0.001   0.023   0.017    0.000    0.002    mixer     met
+VB at start-up end against steady state, %   at most 1       0.026   0.116   0.035    0.004    0.013    mixer     met
+IF at start-up end against steady state, dB  at most 1       0.001   0.024   0.020    0.000    0.006    mixer     met
 VB follower gate, LO stopped, V              at least 0.15   0.236   0.294   0.193    0.184    0.140    VB block  **not met** at fs_cold, pending
 VB follower gate, LO running, V              at least 0.15   0.233   0.292   0.189    0.180    0.136    VB block  **not met** at fs_cold, pending
 VB inner loop phase margin, deg              at least 50     101.7   102.2   100.5    101.0    100.4    mixer     met
@@ -168,14 +185,15 @@ amplifier tail V_SD, V                       at least 0.15   0.231   0.261   0.1
 gate rise to VB - 10 mV, ps                  at most 200     238     622     634      103      624      mixer     **not met**, pending
 gate fall to 50 mV, ps                       at most 100     135     216     222      93       150      mixer     **not met**, pending
 RF to gate coupling, dB                      at least -1.94  -2.93   -2.65   -2.67    -3.33    -2.89    frozen    **not met**, pending
-gate hold x at 900 MHz (*)                   at least 2.5    4.92    5.63    6.72     4.27     9.16     frozen    met
+gate hold x at 900 MHz                       at least 2.5    4.92    5.63    6.72     4.27     9.16     frozen    met
 LOA and LOB rise 20-80 %, ps                 at most 50      47.7    49.1    42.5     48.0     43.9     LO block  met
-LOA and LOB fall 20-80 %, ps                 at most 50      35.6    40.5    37.2     34.0     34.9     LO block  met
+LOA and LOB fall 20-80 %, ps                 at most 50      35.5    40.5    37.1     34.0     34.9     LO block  met
 LOA duty cycle, %                            47 to 53        51.3    50.3    49.2     52.5     50.1     LO block  met
 LO chain delay, ps                           at most 60      30.2    57.7    61.1     5.6      41.9     LO block  **not met** at ss_cold, pending
-LO delay change for 20 mV more VDD, ps       at most 2       1.31    1.97    2.59     1.05     2.06     LO block  **not met** at ss_cold and fs_cold, pending
+LO delay change for 20 mV more VDD, ps       at most 2       1.30    1.97    2.59     1.05     2.06     LO block  **not met** at ss_cold and fs_cold, pending
 LO buffer power at tt, mW                    at most 3       2.96                                       LO block  met
-transistor IIP3 at -25 dBm a tone, dBm (*)   at least -3                     -4.13             -4.25    mixer     **not met**, pending
+transistor IIP3 at -25 dBm a tone, dBm       at least -3                     -4.13             -4.25    model     **not met**, pending
+model intercept error, dB                    -1.5 to 0.5                     -0.09             -0.02    model     met
 LO output stress, V                          at most 1.32    1.187   1.070   1.075    1.308    1.070    LO block  met
 largest oxide voltage of a core device, V    at most 1.32    1.188   1.071   1.152    1.310    1.101    mixer     met
 lowest n+ diffusion, V                       at least -0.3   -0.056  -0.057  -0.063   -0.035   -0.073   mixer     met
@@ -183,13 +201,11 @@ highest p+ over its n-well, V                at most 0.3     0.009   0.000   0.0
 spread of the four gates' RF coupling, dB    at most 0.1     0.025   0.028   0.028    0.023    0.026    quad      met
 ===========================================  ==============  ======  ======  =======  =======  =======  ========  ===============================
 
-The two rows marked (*) were added after the CI run named above, and their figures
-come from other runs of the same circuit on 2026-12-26: the gate hold from ``signoff
-sim signoff/ebemix.toml gainterms`` at the five corners, the transistor IIP3 from
-``make twotone`` (doc/twotone.rst). The gainterms bench reads the RF pins to the on
-gate at 900 MHz as H with the quad frozen and the pull-up held, and prints
-x = Re(H) / Im(H), the gate node's susceptance over its conductance to AC ground
-(x = w R C_node), so that the hold costs at most 0.65 dB of gain.
+The transistor IIP3 and the model's intercept error come from the model bench's own
+transistor two-tone, with the model's tones, level and window. The gainterms bench
+reads the RF pins to the on gate at 900 MHz as H with the quad frozen and the pull-up
+held, and prints x = Re(H) / Im(H), the gate node's susceptance over its conductance to
+AC ground (x = w R C_node), so that the hold costs at most 0.65 dB of gain.
 
 At ss_hot, ss_cold and fs_cold the gate stops short of VB (by 48, 16 and 25 mV), so it
 never reaches VB - 10 mV and the switching bench counts the whole half period as its
@@ -203,8 +219,9 @@ leaves 10 mV at ff_cold; at ss, 1.32 V and -40 C, which is no CI corner, it reac
 .. figure:: conversion_gain_corners.png
 
    Conversion gain at each corner, with the quad extracted, from the values.csv of the
-   CI run of commit 14cf148 named above. Drawn by
-   ``python3 doc/plots/conversion_gain_corners.py VALUES`` with that file as VALUES.
+   CI run of commit 96fcfe5 named above. Drawn by
+   ``python3 doc/plots/conversion_gain_corners.py VALUES`` with that file as VALUES
+   (``make plots CORNER_VALUES=VALUES``).
 
 Conversion gain against frequency
 ---------------------------------
@@ -220,8 +237,9 @@ pole near 340 MHz.
    40 ns of each 240 ns run, each at its own IF. From ``signoff sim
    signoff/ebemix.toml conv --corner tt --at
    rf_hz=825meg,850meg,875meg,900meg,925meg,950meg,975meg,1000meg -j 3 --out
-   build/plots/conv_sweep`` on a tree of commit 14cf148 (2026-12-26), quad extracted,
-   drawn by ``python3 doc/plots/conversion_gain_frequency.py build/plots/conv_sweep``.
+   build/plots/conv_sweep`` (``make plots`` on a tree of commit 96fcfe5, 2026-12-26),
+   quad extracted, drawn by
+   ``python3 doc/plots/conversion_gain_frequency.py build/plots/conv_sweep``.
    The conv bench's own figure reads the 100 MHz bin and means nothing away from
    900 MHz; the script takes each run's own IF. Its 900 MHz point equals the CI figure
    (8.57 dB). Other corners were not swept.
@@ -260,10 +278,11 @@ supply.
 
    Spectrum of v(IFP) - v(IFN) over the last 100 ns of the 500 ns ripple testbench
    (window 400 to 500 ns), 20 mV at 10 MHz on VDD, against the IF at 100 MHz, with the
-   lines at 90, 100 and 110 MHz in red, at tt and ss_cold. From the ripple runs of the
-   CI run of commit 14cf148 named in section Performance, quad extracted. Drawn by
-   ``python3 doc/plots/if_spectrum.py tt=TT ss_cold=SS_COLD`` with each run's
-   ripple.dat (build/signoff/ebemix/spec/ripple/CORNER/ripple.dat).
+   lines at 90, 100 and 110 MHz in red, at tt and ss_cold. From the ripple runs of
+   ``make plots`` on a tree of commit 96fcfe5 (build/plots/ripple_tt and
+   build/plots/ripple_ss_cold), quad extracted, whose figures equal the CI run's.
+   Drawn by ``python3 doc/plots/if_spectrum.py tt=TT ss_cold=SS_COLD`` with each run's
+   ripple.dat.
 
 Start-up
 --------
@@ -278,10 +297,10 @@ pending.
 
    VB and VDD after a 100 ns ramp of VDD and IREF with the LO and RF running, at tt.
    The lower plot shows VB with its 10 ns mean, the ±1 % band of the settle row and the
-   +10 % limit of the overshoot row. From the startup run at tt of the CI run of commit
-   14cf148 named in section Performance (620 ns, 14.0 %, 490 ns), quad extracted.
-   Drawn by ``python3 doc/plots/vb_startup.py`` with that run's startup.dat and
-   startup_reference.dat.
+   +10 % limit of the overshoot row. From the startup run at tt of ``make plots`` on a
+   tree of commit 96fcfe5 (build/plots/startup_tt; 620 ns, 14.0 %, 490 ns as in the CI
+   run), quad extracted. Drawn by ``python3 doc/plots/vb_startup.py`` with that run's
+   startup.dat and startup_reference.dat.
 
 Crossings and mismatch
 ----------------------
@@ -352,12 +371,13 @@ the supply.
 .. figure:: two_tone.png
 
    The model's fundamental (100 MHz) and third-order product (90 MHz) at IFP - IFN
-   against the available power of each of two tones at 900 and 910 MHz at tt, with the
-   transistor runs at tt of doc/twotone.rst (``make twotone TWOTONE_CORNERS=tt`` on a
-   tree of commit 14cf148) as points. The model's parameters are those that the model
-   bench fitted at tt in the CI run named in section Performance. Drawn by
-   ``python3 doc/plots/two_tone.py MODEL_RUN build/twotone/tt_m25 build/twotone/tt_m20``
-   with that run's folder spec/model/tt as MODEL_RUN, which runs the model at each level.
+   against the available power of each of two tones at 900 and 910 MHz at ss_cold, with
+   the transistor runs at ss_cold at -25 and -31 dBm of doc/twotone.rst as points. The
+   model's parameters are those that the model bench fitted at ss_cold in ``make
+   plots`` on a tree of commit 96fcfe5 (build/plots/model_ss_cold, whose figures equal
+   the CI run's). Drawn by ``python3 doc/plots/two_tone.py MODEL_RUN
+   build/twotone/ss_cold_m25 build/twotone/ss_cold_m31 --corner ss_cold`` with that
+   run's folder spec/model/ss_cold as MODEL_RUN, which runs the model at each level.
 
 Changes from the published circuit
 ----------------------------------

@@ -545,6 +545,31 @@ Gate node linear in the model
   adds little. The model now shows the iip3_model row missing where the transistors do
   (listed in signoff/pending).
 
+A planted slip with nothing left to catch
+  The transconductor-width slip (the quad drawn 1.5 times too wide) was planted against
+  the specification's IIP3 row, which the optimistic model passed. With the model held
+  to the transistors the row misses on the clean design at ss_hot, ss_cold and fs_cold,
+  and under the slip it still passes at tt (-2.42 dBm) and ff_cold (-2.31 dBm), so
+  signoff finds nothing for the slip to catch (clean-clone CI run of commit 96fcfe5,
+  which failed on it). The slip stays planted against that row and is listed in
+  signoff/pending until the circuit meets the row. It also moves the model's intercept
+  error to +0.54 dB at ss_cold, just past the +0.5 dB limit, which is too close to
+  count as a catch.
+
+A phase test that ngspice did not make
+  The first gate node sweep looped over the phases as `foreach phase a b` and chose the
+  LO levels with `if $phase eq b`. ngspice's control language compares numbers there,
+  so both passes took the same branch, and every gate in the sweep sat off with its
+  pull-down on (ratio 0.06 + 0.20j, the off state of the frozen AC run). The phases
+  are now 0 and 1, and the fit rejects a file whose phases are not exactly those.
+
+A known answer that held only at a lower level
+  The model's known-answer test of a bending gate node (a node cubic that should equal
+  a transconductor cubic) first ran at -25 dBm a tone and missed by 0.27 dB. The node's
+  charge relation has a fifth-order term (a2 u^2 about 0.015 there) that the
+  transconductor cubic does not, and 6 dB lower the two agree within 0.07 dB. The test
+  runs 6 dB below the rows' level.
+
 IIP3 below the specification at ss_cold
   The transistor two-tone gives -5.66 dBm at ss_cold at -25 dBm a tone (doc/twotone.rst)
   against the specification's -3 dBm, which the model (-1.8 dBm) does not show. Three
@@ -634,6 +659,15 @@ Two-tone window
   ending at 300 ns, because VB's settling leaks into the 90 and 120 MHz bins as well.
   Windows from 400 ns on agree within 0.1 dB, so the deck runs 600 ns.
 
+Noise contributors of an extracted device
+  ngspice keeps each device's noise vectors only when the noise analysis is given its
+  points-per-summary argument, and then in the plot that the analysis makes, which is
+  noise2 after the deck's 4kT run, so the bench prints the current plot at once. The
+  first ranking named three 4 um fingers of one pull-up at 2.9 % each, because the
+  extraction gives every finger its own instance and 32 fingers tie. The post step now
+  adds the fingers of each device, found by their model and nets in the run's netlist,
+  before it ranks them.
+
 CI over its time aim
   With the extracted quad, `.ci/run` took 59 minutes on 8 cores against a 30 minute aim,
   half of it in the 64 loft runs. Their 2 ps step cap, and conv's and switching's, was
@@ -676,29 +710,38 @@ CI over its time aim
 
   .ci/run now ends with each bench's single-core time and their sum, read from the
   file times of signoff's run folders (benches/bench_times.py, also `make times`). On
-  the clean-clone run of commit f520ac6 (2584 s) the table reads, in minutes of one
-  core:
+  the clean-clone run of commit 96fcfe5, which took 2870 s (48 minutes, 293 minutes of
+  user time) with a niced `make plots` beside it, the spec check took 1907 s and the
+  two faults 958 s. The run stopped there, before signoff/quad.toml and the unit
+  tests, because the width fault's row now misses on the clean design (signoff/pending
+  lists it), so its .ci/run printed no table. From its run folders the table reads, in
+  minutes of one core:
 
   ===========================  =====  =======
   bench (check)                runs   minutes
   ===========================  =====  =======
-  loft                         80     79.5
-  startup                      5      49.2
-  model (width fault)          5      27.7
-  model                        5      26.9
-  ripple                       5      23.9
-  conv                         5      15.8
-  switching                    5      12.9
-  vb_bias_block                5      8.8
-  vbloop (Miller fault)        5      8.7
-  vbloop                       5      8.6
-  twotone                      2      7.2
-  lo_buffer_block              5      5.4
-  six short benches            30     1.3
-  sum                                 275.6
+  loft                         80     84.0
+  startup                      5      51.6
+  model (width fault)          5      39.0
+  model                        5      36.3
+  ripple                       5      22.9
+  conv                         5      15.5
+  switching                    5      14.0
+  vb_bias_block                5      9.5
+  vbloop (Miller fault)        5      8.3
+  vbloop                       5      8.2
+  lo_buffer_block              5      6.0
+  three short benches          15     1.0
+  sum                                 296.4
   ===========================  =====  =======
 
-  Each deck was cut short on that run's own waveforms at ss_cold and fs_cold, which
+  The model bench grew by about 9 minutes in each of its two appearances, because it
+  now runs the transistor two-tone at ss_cold and fs_cold (9 to 10 minutes a run there
+  against 5 to 6 elsewhere), while the twotone bench's 7.2 minutes left CI. The same
+  table for the clean-clone run of commit f520ac6, before these changes, summed to
+  275.6 minutes (loft 79.5, start-up 49.2, the model benches 27.7 and 26.9).
+
+  Each deck was cut short on the f520ac6 run's own waveforms at ss_cold and fs_cold, which
   gives the figures of a shorter run to within its time steps. No cut holds its
   figures:
 
@@ -716,9 +759,7 @@ CI over its time aim
     and -4.25 dBm (doc/twotone.rst).
 
   The start-up deck was shortened from 1500 to 1300 ns before (above), and its 1000 ns
-  settle limit needs the rest. The model bench now runs the transistor two-tone at
-  ss_cold and fs_cold in place of the twotone bench's row, which adds about 4 minutes
-  a run there and again in the width fault's rerun. ci_time stays open with the table.
+  settle limit needs the rest. ci_time stays open with the table.
 
 Open rows
 ---------
@@ -764,6 +805,8 @@ iip3_transistor        -4.13 dBm at ss_cold, -4.25 dBm at fs_cold,  IIP3 below t
 iip3_model             -4.27 dBm at fs_cold, -4.22 dBm at ss_cold,  Gate node linear in the
                        -3.22 dBm at ss_hot, the model now within    model, and the entries of
                        0.1 dB of the transistors                    iip3_transistor
+width fault            nothing to catch while iip3_model misses     A planted slip with
+                                                                    nothing left to catch
 follower_gate_window   0.140 V stopped, 0.136 V running at fs_cold  Follower gate window,
                                                                     Overshoot and the fs_cold
                                                                     window

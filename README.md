@@ -47,16 +47,10 @@ Top ports, in this order: `ebemix VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM2 TRI
 
 Every locked row runs on the extracted quad, with the other blocks as schematics, so each
 corner column below is an extracted figure. The figures come from `.ci/run` on a clean
-clone of commit 14cf148 ("Split deck: the 8 um IF pole capacitor of the built core",
-2026-12-26) with an empty HOME, which writes them to build/signoff/ebemix/spec/values.csv
-and to each bench's run folder there. The circuit is that of commit "Gate switch built
-as the second cut: 0.36 pF coupling, ..." (674b626), whose own clean-clone run gave the
-same figures. The commits after 674b626 change the documents, the pending list, the
-crossings' configuration, the split deck, the project's rows (gate_hold and
-iip3_transistor, below), the gainterms deck's printed figures and the start-up deck's
-length (1300 ns in place of 1500 ns, which leaves the settle times unchanged at ss_cold
-and fs_cold and moves the overshoot by 0.004 points and the end-state figures by at
-most 0.004 % and 0.004 dB; design notes, CI over its time aim), not the circuit. The first cut's
+clone of commit 96fcfe5 ("Model held to the transistors' intercept ...", 2026-12-26)
+with an empty HOME, which writes them to build/signoff/ebemix/spec/values.csv and to
+each bench's run folder there. The circuit is that of commit "Gate switch built as the
+second cut: 0.36 pF coupling, ..." (674b626), which later commits do not change. The first cut's
 column is its own sign-off run of 2026-12-24 (schematic, NMOS pass kicked above VDD), at
 its worst corner. LO feedthrough is the worst of 16 fixed mismatch seeds at each corner.
 
@@ -75,17 +69,21 @@ its worst corner. LO feedthrough is the worst of 16 fixed mismatch seeds at each
 | VB start-up overshoot, % | at most 10 | 14.0 | 6.9 | 25.6 | 21.5 | 26.9 | 23.8 | **not met**, pending |
 | IF start-up settle, ns | at most 1000 | 490 | 590 | 750 | 430 | 580 | 350 | met |
 | DSB noise figure, dB (stretch) | at most 13 | 25.9 | 25.1 | 23.3 | 26.7 | 20.4 | 12.9 | not met, stretch |
-| input IIP3, dBm, model | at least -3 | 2.03 | 1.05 | -1.67 | 2.41 | -1.03 | – | met on the model |
-| IIP3, dBm, model (stretch) | at least 3 | 2.03 | 1.05 | -1.67 | 2.41 | -1.03 | – | not met, stretch |
+| input IIP3, dBm, model | at least -3 | -1.51 | -3.22 | -4.22 | -2.04 | -4.27 | – | **not met**, pending |
+| IIP3, dBm, model (stretch) | at least 3 | -1.51 | -3.22 | -4.22 | -2.04 | -4.27 | – | not met, stretch |
 | model's gain against the transistors, dB | at most 0.5 | 0.13 | 0.03 | 0.03 | 0.15 | 0.04 | – | met |
-| IIP3, dBm, transistor two-tone at -25 dBm a tone (`make twotone`) | at least -3 (ss_cold, fs_cold; project row) | -1.51 | – | -4.13 | – | -4.25 | – | **not met**, pending |
+| IIP3, dBm, transistor two-tone at -25 dBm a tone (model bench) | at least -3 (ss_cold, fs_cold; project row) | – | – | -4.13 | – | -4.25 | – | **not met**, pending |
+| model's intercept less the transistors', dB | -1.5 to +0.5 (ss_cold, fs_cold; project row) | – | – | -0.09 | – | -0.02 | – | met |
 
 The noise figure is an estimate from .noise with the quad frozen, and with the LO
 frozen the kicked pull-up sits in its held state, a channel that the first cut's pass
 device did not have on the gate node; it is a stretch row and gates nothing. The
-transistor two-tone is `make twotone` on the same circuit (doc/twotone.rst); since the
-commit after the run named above it is also the project row iip3_transistor, which CI
-runs at ss_cold and fs_cold at -25 dBm a tone.
+pull-ups of the on-gates are its three largest contributors at every corner (the
+datasheet, section Performance). The model bench runs the transistor two-tone at
+ss_cold and fs_cold with the model's tones, level and window; `make twotone` gives the
+same figures and -1.51 dBm at tt (doc/twotone.rst). With its gate node nonlinear the
+model reads the transistors within 0.1 dB, so the specification's IIP3 row now misses
+at ss_hot, ss_cold and fs_cold with the circuit.
 
 Design rows of the project's own configuration, same run:
 
@@ -102,13 +100,11 @@ Design rows of the project's own configuration, same run:
 | RF to gate coupling, dB | at least -1.94 | -2.93 | -2.65 | -2.67 | -3.33 | -2.89 | **not met** |
 | gate hold x at 900 MHz (row gate_hold, see below) | at least 2.5 | 4.92 | 5.63 | 6.72 | 4.27 | 9.16 | met |
 | LO chain delay, ps | at most 60 (ss_cold) | 30.2 | 57.7 | 61.1 | 5.6 | 41.9 | **not met** at ss_cold |
-| LO delay for +20 mV, ps | at most 2 | 1.31 | 1.97 | 2.59 | 1.05 | 2.06 | **not met** at ss_cold and fs_cold |
+| LO delay for +20 mV, ps | at most 2 | 1.30 | 1.97 | 2.59 | 1.05 | 2.06 | **not met** at ss_cold and fs_cold |
 | LO output stress, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | 1.070 | met |
 | LO buffer power, mW | at most 3 (tt) | 2.96 | – | – | – | – | met |
 
-The gate hold row (gate_hold) was added after the run named above, and its figures
-come from `signoff sim signoff/ebemix.toml gainterms` at the five corners on the same
-circuit (2026-12-26). With the quad frozen and the pull-up held, the gainterms bench
+With the quad frozen and the pull-up held, the gainterms bench
 reads the RF pins to the on gate at 900 MHz as H and prints x = Re(H) / Im(H), the gate
 node's susceptance over its conductance to AC ground, x = w R C_node; at least 2.5 keeps
 the hold's loss of gain, 20 log(x / sqrt(1 + x^2)), under 0.65 dB. At the skew
@@ -277,8 +273,11 @@ tests/cases/make_cases.py builds; the PDK's DRC deck runs the same rules in sign
 
 The planted faults are patches that signoff applies to a copy of the project:
 tests/faults/miller_compensation.patch (fails vb_phase_margin),
-tests/faults/transconductor_width.patch (the quad's transconductors drawn 1.5 times too wide, fails
-iip3_model) and tests/faults/quad_wiring.patch (fails the quad's LVS).
+tests/faults/transconductor_width.patch (the quad's transconductors drawn 1.5 times too wide,
+planted against iip3_model) and tests/faults/quad_wiring.patch (fails the quad's LVS).
+Since the model reads the transistors' intercept, iip3_model misses on the clean design
+at ss_hot, ss_cold and fs_cold, so the width slip has nothing to catch and stands in
+signoff/pending until the circuit meets that row.
 
 ## Documents
 
