@@ -78,8 +78,12 @@ Performance
 Every figure in this section comes from ``.ci/run`` (``make test``, which runs
 ``signoff run`` on each configuration) on a clean clone of commit 96fcfe5 ("Model held
 to the transistors' intercept ...", 2026-12-26), with an empty HOME, run on 2026-12-26.
-The circuit is that of commit 674b626 ("Gate switch built as the second cut ..."),
-which later commits do not change. The whole-mixer testbenches simulate the quad from
+That run stopped after its spec check, at the faults check, because the width fault's
+row now misses on the clean design and was not yet listed as pending. The clean-clone
+run of commit 84eb57a, which changed only documents and signoff/pending, wrote the same
+values.csv and the same printed figures, and ended with SIGNOFF OPEN for the mixer,
+SIGNOFF PASS for the quad and 157 unit tests passed. The circuit is that of commit
+674b626 ("Gate switch built as the second cut ..."), which later commits do not change. The whole-mixer testbenches simulate the quad from
 its extracted layout and the other blocks as schematics with estimated wire
 capacitance. signoff's table marks every figure of this configuration "on the
 schematic", because three of its four cells are simulated as schematics. The block

@@ -735,6 +735,14 @@ CI over its time aim
   sum                                 296.4
   ===========================  =====  =======
 
+  The clean-clone run of commit 84eb57a (documents and signoff/pending changed) ran
+  .ci/run to its end in 3270 s (54 minutes, 307 minutes of user time) alone on the
+  machine, with the spec check 1918 s and the two faults 1058 s, and printed the table
+  summing to 303.6 minutes: loft 78.9, start-up 54.8, the width fault's model benches
+  43.1, model 37.4, ripple 22.6, switching 15.1, conv 14.8, vb_bias_block 10.4, the
+  Miller fault's vbloop 9.6, vbloop 8.5, lo_buffer_block 7.3 and the four short benches
+  1.1. Between the two runs the same benches differ by up to 4 minutes.
+
   The model bench grew by about 9 minutes in each of its two appearances, because it
   now runs the transistor two-tone at ss_cold and fs_cold (9 to 10 minutes a run there
   against 5 to 6 elsewhere), while the twotone bench's 7.2 minutes left CI. The same

@@ -652,7 +652,8 @@ design notes' entry "Trials for the slow and skew corners", all on the commit af
      - That run's folders sum to 275.6 minutes of one core (loft 79.5, start-up 49.2,
        the width fault's model benches 27.7, model 26.9, ripple 23.9), and those of the
        clean-clone run of commit 96fcfe5, with the model bench's two-tones, to 296.4
-       minutes in 48 minutes of wall time. No deck could be
+       minutes in 48 minutes of wall time; .ci/run on commit 84eb57a printed 303.6
+       minutes and took 54 minutes. No deck could be
        shortened: the loft deck's worst seed reads 1.24 and 1.06 mV high at 120 ns, the
        ripple at 400 ns moves 0.15 dB at ss_cold, conv still falls 0.09 dB between 200
        and 240 ns, and the two-tone 0.08 dB between 500 and 600 ns. Open as ci_time.

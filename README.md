@@ -49,8 +49,12 @@ Every locked row runs on the extracted quad, with the other blocks as schematics
 corner column below is an extracted figure. The figures come from `.ci/run` on a clean
 clone of commit 96fcfe5 ("Model held to the transistors' intercept ...", 2026-12-26)
 with an empty HOME, which writes them to build/signoff/ebemix/spec/values.csv and to
-each bench's run folder there. The circuit is that of commit "Gate switch built as the
-second cut: 0.36 pF coupling, ..." (674b626), which later commits do not change. The first cut's
+each bench's run folder there. That run stopped at the faults check, after its spec
+check, because the width fault's row now misses on the clean design and was not yet
+listed as pending; the clean-clone run of commit 84eb57a (documents and pending list
+changed) wrote the same values.csv and printed figures and ended green. The circuit is
+that of commit "Gate switch built as the second cut: 0.36 pF coupling, ..." (674b626),
+which later commits do not change. The first cut's
 column is its own sign-off run of 2026-12-24 (schematic, NMOS pass kicked above VDD), at
 its worst corner. LO feedthrough is the worst of 16 fixed mismatch seeds at each corner.
 
