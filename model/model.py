@@ -169,42 +169,46 @@ def model_sidebands(folder):
     return measure.sideband_figures(time - time[0], output)
 
 
-def transistor_gain(folder, header, netlist):
+def transistor_run(folder, header, netlist, name, title, elements, control):
+    """A whole-mixer deck on transistors, written to the corner's folder and run.
+
+    The deck has the run's header and netlist, the cells and the bench stimulus, the
+    supply, then the given element lines and control lines (single-threaded).
+    """
     lines = [
-        "Ebemix conversion gain, a fresh run for the model's agreement",
+        title,
         f".include {header}", f".include {netlist}",
         f".include {ROOT}/cells/core.sp", f".include {ROOT}/cells/ebemix.sp",
         f".include {ROOT}/benches/stimulus.sp",
         "VDD VDD 0 {vdd}",
-        ".save v(IFP) v(IFN) v(RFP) v(RFN)",
-        ".control", "set num_threads=1", "tran 1p 240n 0 10p",
-        "wrdata conv.dat v(IFP) v(IFN) v(RFP) v(RFN)", ".endc", ".end"]
-    with open(os.path.join(folder, "conv.sp"), "w") as handle:
+        *elements,
+        ".control", "set num_threads=1", *control, ".endc", ".end"]
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    simulate(folder, "conv")
+    simulate(folder, name)
+
+
+def transistor_gain(folder, header, netlist):
+    transistor_run(folder, header, netlist, "conv",
+                   "Ebemix conversion gain, a fresh run for the model's agreement",
+                   [".save v(IFP) v(IFN) v(RFP) v(RFN)"],
+                   ["tran 1p 240n 0 10p", "wrdata conv.dat v(IFP) v(IFN) v(RFP) v(RFN)"])
     return measure.conversion_gain(os.path.join(folder, "conv.dat"))["cg_db"]
 
 
 def transistor_intercept(folder, header, netlist, emf=TWO_TONE_EMF):
     """The whole mixer's two-tone on transistors, as benches/twotone.sp runs it."""
-    lines = [
+    transistor_run(
+        folder, header, netlist, "twotone",
         "Ebemix two-tone intercept, a fresh run for the model's intercept",
-        f".include {header}", f".include {netlist}",
-        f".include {ROOT}/cells/core.sp", f".include {ROOT}/cells/ebemix.sp",
-        f".include {ROOT}/benches/stimulus.sp",
-        "VDD VDD 0 {vdd}",
-        "* both EMFs as node voltages, to check that the level set below is the one run",
-        "VEMF EMF 0 {rf_emf}", "VEMF2 EMF2 0 {rf2_emf}",
-        ".save v(IFP) v(IFN) v(EMF) v(EMF2)",
-        ".control", "set num_threads=1",
-        f"alterparam rf_emf = {emf:.6g}", f"alterparam rf2_emf = {emf:.6g}", "reset",
-        f"tran 1p {TRANSISTOR_TWO_TONE_STOP} 0 10p",
-        "wrdata twotone.dat v(IFP) v(IFN)",
-        "let emf = v(EMF)[0]", "let emf2 = v(EMF2)[0]",
-        "echo $&emf $&emf2 > twotone_emf.txt", ".endc", ".end"]
-    with open(os.path.join(folder, "twotone.sp"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    simulate(folder, "twotone")
+        ["* both EMFs as node voltages, to check that the level set below is the one run",
+         "VEMF EMF 0 {rf_emf}", "VEMF2 EMF2 0 {rf2_emf}",
+         ".save v(IFP) v(IFN) v(EMF) v(EMF2)"],
+        [f"alterparam rf_emf = {emf:.6g}", f"alterparam rf2_emf = {emf:.6g}", "reset",
+         f"tran 1p {TRANSISTOR_TWO_TONE_STOP} 0 10p",
+         "wrdata twotone.dat v(IFP) v(IFN)",
+         "let emf = v(EMF)[0]", "let emf2 = v(EMF2)[0]",
+         "echo $&emf $&emf2 > twotone_emf.txt"])
     levels = measure.read_values(os.path.join(folder, "twotone_emf.txt"), 2)
     if any(abs(level - emf) > 1e-9 for level in levels):
         raise ModelError(f"the transistor two-tone ran at {levels} V, not {emf} V a tone")
