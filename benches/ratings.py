@@ -1,4 +1,7 @@
-"""Device ratings of the core's thin-oxide transistors over a running LO cycle.
+"""Device ratings of the core block's thin-oxide transistors over a running LO cycle.
+
+The core block is cells/core.sp: the quad and its two kick drivers. The LO buffer's
+devices are outside it and are not rated here.
 
 The switching bench writes every node voltage of its last 10 ns to an ASCII raw file.
 Here the core is flattened from the netlists that the run used, so the same code

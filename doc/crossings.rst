@@ -59,18 +59,17 @@ Device ratings at the highest supply
 `signoff sim crossings/ebemix.toml switching --corner ss_cold_high,ff_cold_wcs
 --samples 0 -j 4 --out build/crossings/ratings`
 
-==========================================  ============  ===========
-figure (limit)                              ss_cold_high  ff_cold_wcs
-==========================================  ============  ===========
-largest oxide voltage of a core device, V   **1.361**     1.312
-(1.32)
-lowest n+ diffusion, V (-0.3)               -0.075        -0.036
-highest p+ over its n-well, V (0.3)         0.028         0.014
-VB, V                                       0.519         0.419
-gate rise to VB - 10 mV, ps                 185           109
-gate fall to 50 mV, ps                      130           104
-plateau below VB, mV                        0.7           3.9
-==========================================  ============  ===========
+=============================================================================================  ============  ===========
+figure (limit)                                                                                 ss_cold_high  ff_cold_wcs
+=============================================================================================  ============  ===========
+largest oxide voltage of a device of the core block (the quad and its kick drivers), V (1.32)  **1.361**     1.312
+lowest n+ diffusion, V (-0.3)                                                                  -0.075        -0.036
+highest p+ over its n-well, V (0.3)                                                            0.028         0.014
+VB, V                                                                                          0.519         0.419
+gate rise to VB - 10 mV, ps                                                                    185           109
+gate fall to 50 mV, ps                                                                         130           104
+plateau below VB, mV                                                                           0.7           3.9
+=============================================================================================  ============  ===========
 
 At ss_cold_high the largest oxide voltage is 1.361 V on a kicked pull-up (xq.x90, gate
 K4 against its source on VB): the kick's depth follows VDD and VB is highest at ss and
@@ -94,7 +93,7 @@ delay for +20 mV, ps (2)  **2.06**  1.60      **2.03**  1.56      1.29        **
 rise 20-80 %, ps (50)     43.9      **51.0**  44.8      **52.9**  **55.9**    47.3         41.5         42.2
 fall 20-80 %, ps (50)     34.9      39.8      34.5      38.6      39.7        39.5         31.5         33.8
 duty, % (47 to 53)        50.1      51.2      49.8      51.0      52.1        49.0         52.7         50.2
-output stress, V (1.32)   1.070     1.064     1.075     1.069     1.066       1.070        1.310        1.072
+LOA/LOB swing, V (1.32)   1.070     1.064     1.075     1.069     1.066       1.070        1.310        1.072
 LOA-LOB skew, ps          1.6       15.5      1.9       13.3      26.9        12.1         34.4         3.2
 power, mW                 1.86      2.13      1.98      2.32      2.89        1.78         4.31         1.75
 ========================  ========  ========  ========  ========  ==========  ===========  ===========  ===========

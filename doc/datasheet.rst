@@ -16,7 +16,9 @@ comes out at IFP and IFN, 0.57 V above VSS at tt and 0.56 to 0.64 V over the fiv
 corners (the mean of each pin over conv's 40 ns window, read from conv.dat of the CI run
 named in section Performance), and is specified into 1 pF between the two pins. After a
 100 ns supply ramp, VB and the IF settle within 1 us of VDD reaching 90 % of its final
-value. The mixer has no logic and no enable.
+value (VB's 10 ns mean within 1 % and the 100 MHz IF amplitude within 1 dB of their
+final values; the IF pins' DC level can take longer at the slow corners). The mixer has
+no logic and no enable.
 
 Pins
 ----
@@ -198,12 +200,21 @@ LO delay change for 20 mV more VDD, ps       at most 2       1.30    1.97    2.5
 LO buffer power at tt, mW                    at most 3       2.96                                       LO block  met
 transistor IIP3 at -25 dBm a tone, dBm       at least -3                     -4.13             -4.25    model     **not met**, pending
 model intercept error, dB                    -1.5 to 0.5                     -0.09             -0.02    model     met
-LO output stress, V                          at most 1.32    1.187   1.070   1.075    1.308    1.070    LO block  met
-largest oxide voltage of a core device, V    at most 1.32    1.188   1.071   1.152    1.310    1.101    mixer     met
+LOA and LOB swing (LO output stress), V      at most 1.32    1.187   1.070   1.075    1.308    1.070    LO block  met
+largest oxide voltage in the core block, V   at most 1.32    1.188   1.071   1.152    1.310    1.101    mixer     met
 lowest n+ diffusion, V                       at least -0.3   -0.056  -0.057  -0.063   -0.035   -0.073   mixer     met
 highest p+ over its n-well, V                at most 0.3     0.009   0.000   0.000    0.022    0.008    mixer     met
 spread of the four gates' RF coupling, dB    at most 0.1     0.025   0.028   0.028    0.023    0.026    quad      met
 ===========================================  ==============  ======  ======  =======  =======  =======  ========  ===============================
+
+These rating rows cover the core block (the quad and its kick drivers), and no row rates
+the LO buffer. Its drivers' gates are each coupled through a cmim from the full-swing
+input stage and biased apart, so they swing past both rails, and its output devices see
+more than 1.32 V at every sign-off corner, and more than the 1.6 V VGS_MAX of the kit's
+thin-oxide model cards at ss, 1.32 V and -40 C and during a 10 ns supply ramp at
+ff_cold. These levels come from whole-mixer transients outside the project's benches
+(quad extracted, the benches' stimulus); no bench prints them, and the specification
+sets no device rating.
 
 The transistor IIP3 and the model's intercept error come from the model bench's own
 transistor two-tone, with the model's tones, level and window. The gainterms bench
@@ -316,19 +327,19 @@ supply (Crossings, sections "Whole mixer" to "IF buffer"). That run is ``make
 crossings``, whose commands Crossings names, on commit 14cf148 with the quad extracted.
 The mixer converts at every crossing, from 7.04 dB (sf_hot) to 11.16 dB (fs_cold_wcs).
 The supply sidebands miss at four crossings, worst at ss_cold_bcs (34.3 dB). At ss,
-1.32 V and -40 C the largest oxide voltage of a core device is 1.361 V, above the
-1.32 V rating: the kick's depth follows VDD, and VB is highest at ss and cold. Supply
-power reaches 11.58 mW at ff_cold_wcs, where the specification does not bound it. The
-other misses at the crossings are design budgets of the LO buffer and the bias
-generator, which Crossings lists with their figures.
+1.32 V and -40 C the largest oxide voltage of a device of the core block (the quad and
+its kick drivers) is 1.361 V, above the 1.32 V rating: the kick's depth follows VDD, and
+VB is highest at ss and cold. Supply power reaches 11.58 mW at ff_cold_wcs, where the
+specification does not bound it. The other misses at the crossings are design budgets of
+the LO buffer and the bias generator, which Crossings lists with their figures.
 
-The replica's mismatch moves the current of all core devices, so the conversion gain
-also ran on 16 fixed mismatch seeds at ss_hot, the lowest-gain corner (Crossings,
-section "Mismatch and start-up cases"). It spans 8.77 to 8.94 dB with a sigma of
-0.050 dB, against 8.88 dB without mismatch. The start-up cases of that section (a 10 ns and a 1 us
-supply ramp, and the LO starting 500 ns late) settle within 660 ns, and VB overshoots by
-6.9 % (1 us ramp) to 14.1 % (10 ns ramp). The transistor two-tone at
-tt, ss_cold and fs_cold is in section Linearity and the model.
+The replica's mismatch moves the current of every transconductor of the quad, so the
+conversion gain also ran on 16 fixed mismatch seeds at ss_hot, the lowest-gain corner
+(Crossings, section "Mismatch and start-up cases"). It spans 8.77 to 8.94 dB with a
+sigma of 0.050 dB, against 8.88 dB without mismatch. The start-up cases of that section
+(a 10 ns and a 1 us supply ramp, and the LO starting 500 ns late) settle within 660 ns,
+and VB overshoots by 6.9 % (1 us ramp) to 14.1 % (10 ns ramp). The transistor two-tone
+at tt, ss_cold and fs_cold is in section Linearity and the model.
 
 Linearity and the model
 -----------------------
@@ -399,21 +410,21 @@ Gate switch
   charge the gate node within a half period. The pull-up's gate is therefore a node K
   of its own. A kick driver from the opposite LO phase pulls K below VSS through a
   0.21 pF cmim at the start of each on half, so the 32 um pull-up charges the gate with
-  VB plus most of VDD of V_SG. K then decays through a 0.5 kOhm rppd (about 180 ps) to
-  a rest level REST one replica V_SG below VB, made by a 16 um PMOS diode from VB into
-  an NMOS sink. Where VB is above abs(VTP) (the hot corners) the held pull-ups then
-  carry a fixed current density and do not shunt the RF, and at the cold corners REST
-  stays within a few mV of VSS. The kick currents return through a node with 2.6 pF to
-  VB and 9 kOhm to REST, so that the replica does not rectify the kick ripple into a
-  rest level that follows VDD. The RF couples onto each gate through a 0.36 pF cmim. K
-  touches only a poly gate, a cmim plate and an rppd body, so it may go below VSS, and
-  no core device sees more than 1.32 V at the sign-off corners. At ss, 1.32 V and
-  -40 C, which is no sign-off corner, a pull-up sees 1.361 V (section Crossings and
-  mismatch), an open item. Two earlier versions
-  were dropped: an NMOS pass device kicked above VDD, for its oxide stress, and a
-  pull-up whose K rested at VSS, whose gate stopped short of VB at the slow corners
-  (Design notes, "Trials for the slow and skew corners"). The kick's depth still
-  follows VDD, which is one path of the supply sidebands.
+  VB plus most of VDD of V_SG. K then decays through a 0.5 kOhm rppd (about 180 ps) to a
+  rest level REST one replica V_SG below VB, made by a 16 um PMOS diode from VB into an
+  NMOS sink. Where VB is above abs(VTP) (the hot corners) the held pull-ups then carry a
+  fixed current density and do not shunt the RF, and at the cold corners REST stays
+  within a few mV of VSS. The kick currents return through a node with 2.6 pF to VB and
+  9 kOhm to REST, so that the replica does not rectify the kick ripple into a rest level
+  that follows VDD. The RF couples onto each gate through a 0.36 pF cmim. K touches only
+  a poly gate, a cmim plate and an rppd body, so it may go below VSS, and no device of
+  the core block (the quad and its kick drivers) sees more than 1.32 V at the sign-off
+  corners. At ss, 1.32 V and -40 C, which is no sign-off corner, a pull-up sees 1.361 V
+  (section Crossings and mismatch), an open item. Two earlier versions were dropped: an
+  NMOS pass device kicked above VDD, for its oxide stress, and a pull-up whose K rested
+  at VSS, whose gate stopped short of VB at the slow corners (Design notes, "Trials for
+  the slow and skew corners"). The kick's depth still follows VDD, which is one path of
+  the supply sidebands.
 
 VB generator
   The published circuit takes VB as a given bias. Because the gain follows VB, Ebemix

@@ -987,3 +987,24 @@ in 94 to 140 ns to 1 %, which matters only after a VB or trim step.
      - The parts are the sum and difference of the two sidebands, so they add in phase
        only when the sidebands' phases line up, which they do not at fs_cold. Every
        figure of the built quad now names one CI run. Closed.
+
+Reading of the documents' rating and start-up claims
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - D1
+     - minor
+     - "Core device" read as every thin-oxide device; the LO buffer's drivers exceed 1.32 V.
+       "Settle" was undefined.
+     - Ratings named for the core block; LO buffer stated unrated; settle defined.
+     - none
+     - Documents changed; the LO buffer stays unrated.

@@ -93,7 +93,7 @@ Design rows of the project's own configuration, same run:
 
 | row | limit | tt, extracted | ss_hot, extracted | ss_cold, extracted | ff_cold, extracted | fs_cold, extracted | status |
 |---|---|---|---|---|---|---|---|
-| largest oxide voltage of a core device, V | at most 1.32 | 1.188 | 1.071 | 1.152 | 1.310 | 1.101 | met |
+| largest oxide voltage in the core block (the quad and its kick drivers), V | at most 1.32 | 1.188 | 1.071 | 1.152 | 1.310 | 1.101 | met |
 | lowest n+ diffusion, V | at least -0.3 | -0.056 | -0.057 | -0.063 | -0.035 | -0.073 | met |
 | highest p+ over its n-well, V | at most 0.3 | 0.009 | 0.000 | 0.000 | 0.022 | 0.008 | met |
 | follower gate window, LO stopped / running, V | at least 0.15 | 0.236 / 0.233 | 0.294 / 0.292 | 0.193 / 0.189 | 0.184 / 0.180 | 0.140 / 0.136 | **not met** at fs_cold |
@@ -105,7 +105,7 @@ Design rows of the project's own configuration, same run:
 | gate hold x at 900 MHz (row gate_hold, see below) | at least 2.5 | 4.92 | 5.63 | 6.72 | 4.27 | 9.16 | met |
 | LO chain delay, ps | at most 60 (ss_cold) | 30.2 | 57.7 | 61.1 | 5.6 | 41.9 | **not met** at ss_cold |
 | LO delay for +20 mV, ps | at most 2 | 1.30 | 1.97 | 2.59 | 1.05 | 2.06 | **not met** at ss_cold and fs_cold |
-| LO output stress, V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | 1.070 | met |
+| LOA and LOB swing (LO output stress), V | at most 1.32 | 1.187 | 1.070 | 1.075 | 1.308 | 1.070 | met |
 | LO buffer power, mW | at most 3 (tt) | 2.96 | – | – | – | – | met |
 
 With the quad frozen and the pull-up held, the gainterms bench
@@ -159,9 +159,9 @@ fixed current density and their hold does not shunt the RF, and where VB is near
 below abs(VTP) (the cold corners) REST stays within a few mV of VSS. The kick currents
 return through a node KRETURN with 2.6 pF to VB, joined to REST through 9 kOhm, so that
 the replica does not see the kick ripple and rectify it into a rest level that follows
-VDD. The largest gate voltage of any core device stays within the 1.32 V that the
-supply can reach (rows device_oxide_rating, nplus_junction_rating and
-pplus_junction_rating), with 10 mV of margin at ff_cold.
+VDD. The largest gate voltage of any device of the core block (the quad and its kick
+drivers) stays within the 1.32 V that the supply can reach (rows device_oxide_rating,
+nplus_junction_rating and pplus_junction_rating), with 10 mV of margin at ff_cold.
 
 This is a change from the published circuit (Design and Simulation of CMOS Active
 Mixers, chapter 5), whose LO inverters drive their pull-ups from the LO. The kick's depth
@@ -260,7 +260,7 @@ tones are harmonics of 100 MHz, so a window of whole 10 ns periods gives exact D
 | startup | benches/startup.sp | VB and IF settling after a 100 ns VDD ramp, against a run started in steady state |
 | noise | benches/noise.sp | DSB noise figure, an estimate from .noise with the quad frozen in each state |
 | gainterms | benches/gainterms.sp | gain budget terms with the quad frozen, and the on gate node's hold x at 900 MHz |
-| switching | benches/switching.sp | switching term from the running gates, gate rise and fall, their shifts for 20 mV more VDD, and the core's device ratings |
+| switching | benches/switching.sp | switching term from the running gates, gate rise and fall, their shifts for 20 mV more VDD, and the device ratings of the core block (the quad and its kick drivers) |
 | quad | benches/quad.sp | RF to gate coupling of the drawn quad, its four gates' spread (signoff/quad.toml) |
 | model | model/model.py | the model's IIP3 and its conversion gain against a fresh transistor run, at ss_cold and fs_cold the transistor two-tone and the model's intercept error, with the model's sidebands and the share of the gain that the held RF sample gives (see The model) |
 | split | benches/split.sp | the ripple bench with one supply a block and the tone on the chosen ones; recorded by `make split`, no row |
@@ -270,8 +270,9 @@ tones are harmonics of 100 MHz, so a window of whole 10 ns periods gives exact D
 benches/ebemix.benches.toml lists the cells and benches, and both signoff/ebemix.toml
 and crossings/ebemix.toml include it. benches/measure.py turns the waveforms that the
 decks write into figures. Its command `ratings` (benches/ratings.py) rates every
-transistor of the core from the switching bench's node voltages and the netlists of the
-run, schematic or extracted. tests/ checks both on signals with known answers. layout/check_rules.py is the specification's own check of
+transistor of the core block (the quad and its kick drivers) from the switching bench's
+node voltages and the netlists of the run, schematic or extracted. tests/ checks both on
+signals with known answers. layout/check_rules.py is the specification's own check of
 LU.b and the wide-metal spacing on the quad's GDS, tested on small drawn cases that
 tests/cases/make_cases.py builds; the PDK's DRC deck runs the same rules in signoff.
 
